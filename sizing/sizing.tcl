@@ -34,6 +34,10 @@ proc sizing::device {kind w l} {
             if {$w != 0.35} { fail "res_xhigh_po_0p35 width $w um is not 0.35 um" }
             if {$l < 0.5} { fail "res_xhigh_po_0p35 length $l um is under 0.5 um" }
         }
+        cap_mim_m3_1 {
+            if {$w < 2 || $l < 2} { fail "cap_mim_m3_1 side of $w by $l um is under the kit's 2 um" }
+            if {$w > 30 || $l > 30} { fail "cap_mim_m3_1 side of $w by $l um is over 30 um" }
+        }
         default { fail "unknown device kind '$kind'" }
     }
     # The resistor generator draws its body on the 10 nm grid.
@@ -50,7 +54,9 @@ proc sizing::round5 {x} {
 
 proc sizing::sizes {design} {
     foreach key {ibias_ua in_units ip_units unit_n unit_p branch_share steer_n_ratio steer_p_ratio steer_l
-                 cascode_n cascode_p vcn_replica_w offset_n offset_p clamp_ratio_n clamp_ratio_p switch_n switch_p clamp_n clamp_p decap} {
+                 shield_n cascode_n cascode_p offset_shield offset_n offset_p clamp_ratio_p switch_n switch_p
+                 clamp_n clamp_p decap gate_up_n gate_down_n steer_up_n steer_down_n inverter delay
+                 buffer_tail buffer_pair buffer_load buffer_pass buffer_sink buffer_miller} {
         if {![dict exists $design $key]} { fail "design choice '$key' is missing" }
     }
     set un [dict get $design unit_n]
@@ -65,7 +71,7 @@ proc sizing::sizes {design} {
     set nip [number [dict get $design ip_units] ip_units]
     set kn [number [dict get $design steer_n_ratio] steer_n_ratio]
     set kp [number [dict get $design steer_p_ratio] steer_p_ratio]
-    foreach key {offset_n offset_p clamp_ratio_n clamp_ratio_p} {
+    foreach key {offset_shield offset_n offset_p clamp_ratio_p} {
         set $key [number [dict get $design $key] $key]
     }
 
@@ -78,7 +84,7 @@ proc sizing::sizes {design} {
     dict set s m1p [device pfet_01v8_lvt [expr {$nip * $wp}] $lp]
 
     # bias branches at a share of a unit
-    foreach name {pcb pcl psf} {
+    foreach name {pcb pcs psf} {
         dict set s $name [device pfet_01v8_lvt [expr {$share * $wp}] $lp]
     }
     dict set s ncbp [device nfet_01v8_lvt [expr {$share * $wn}] $ln]
@@ -88,12 +94,25 @@ proc sizing::sizes {design} {
     dict set s msp [device nfet_01v8_lvt [expr {$kp * $nip * $wn / $ln * $sl}] $sl]
 
     foreach {name key kind} {
+        m3 shield_n nfet_01v8_lvt
         m2 cascode_n nfet_01v8_lvt   m2p cascode_p pfet_01v8_lvt
         sw switch_n pfet_01v8_lvt   swp switch_p pfet_01v8_lvt
-        cl clamp_n nfet_03v3_nvt   clp clamp_p nfet_03v3_nvt
-        ccn decap nfet_01v8_lvt   ccl decap nfet_01v8_lvt   ccp decap pfet_01v8_lvt   cclp decap pfet_01v8_lvt
+        cl clamp_n nfet_01v8_lvt   clp clamp_p nfet_03v3_nvt
+        ccn decap nfet_01v8_lvt   ccs decap nfet_01v8_lvt   ccr decap nfet_01v8_lvt
+        ccp decap pfet_01v8_lvt   cclp decap pfet_01v8_lvt
+        gpu gate_up_n pfet_01v8_lvt   gpd gate_down_n nfet_01v8_lvt
+        spu steer_up_n pfet_01v8_lvt   spd steer_down_n nfet_01v8_lvt
+        bt buffer_tail nfet_01v8_lvt   bin buffer_pair nfet_01v8_lvt   bld buffer_load pfet_01v8_lvt
+        bp buffer_pass pfet_01v8_lvt   bs buffer_sink nfet_01v8_lvt   cc buffer_miller cap_mim_m3_1
     } {
         set d [dict get $design $key]
+        dict set s $name [device $kind [dict get $d w] [dict get $d l]]
+    }
+    foreach {name key part kind} {
+        ivn inverter n nfet_01v8_lvt   ivp inverter p pfet_01v8_lvt
+        dln delay n nfet_01v8_lvt   dlp delay p pfet_01v8_lvt
+    } {
+        set d [dict get $design $key $part]
         dict set s $name [device $kind [dict get $d w] [dict get $d l]]
     }
 
@@ -105,20 +124,17 @@ proc sizing::sizes {design} {
     set excess_p [expr {($kp - 1.0) * $ip}]
     set m2 [dict get $s m2]
     set m2p [dict get $s m2p]
-    set cl [dict get $s cl]
     set clp [dict get $s clp]
-    # The vcn replica is drawn narrower than M2's density asks. Its gate voltage then
-    # exceeds M2's by n U_T ln(density ratio), a share of the on-state drop that grows with
-    # temperature, where the mirror's drain capacitance needs the extra drain voltage most.
-    dict set s mcb [device nfet_01v8_lvt [number [dict get $design vcn_replica_w] vcn_replica_w] [dict get $m2 l]]
+    set m3 [dict get $s m3]
+    dict set s mcb [device nfet_01v8_lvt [expr {[dict get $m3 w] * $branch / $in}] [dict get $m3 l]]
+    dict set s mcs [device nfet_01v8_lvt [expr {[dict get $m2 w] * $branch / $in}] [dict get $m2 l]]
     dict set s mcbp [device pfet_01v8_lvt [expr {[dict get $m2p w] * $branch / $ip}] [dict get $m2p l]]
-    dict set s ncr [device nfet_03v3_nvt [expr {[dict get $cl w] * $branch / $in}] [dict get $cl l]]
     dict set s ncrp [device nfet_03v3_nvt [expr {[dict get $clp w] * $branch / $excess_p}] [dict get $clp l]]
 
-    # offset resistors; the clamp ones are longer by the clamp ratio
-    dict set s rcb [device res_xhigh_po_0p35 0.35 $offset_n]
+    # offset resistors; the I_p clamp one is longer by the clamp ratio
+    dict set s rcb [device res_xhigh_po_0p35 0.35 $offset_shield]
+    dict set s rcs [device res_xhigh_po_0p35 0.35 $offset_n]
     dict set s rcbp [device res_xhigh_po_0p35 0.35 $offset_p]
-    dict set s rcl [device res_xhigh_po_0p35 0.35 [expr {$clamp_ratio_n * $offset_n}]]
     dict set s rclp [device res_xhigh_po_0p35 0.35 [expr {$clamp_ratio_p * $offset_p}]]
     return $s
 }
@@ -299,17 +315,16 @@ proc sizing::figures {sizes design corner kit} {
         set current($name) [expr {$iref * [ratio [dict get $sizes $name]] / [ratio [dict get $sizes n0]]}]
     }
     set ip0 $current(nf)
-    foreach name {p0 m1p pcb pcl psf ms} {
+    foreach name {p0 m1p pcb pcs psf ms} {
         set current($name) [expr {$ip0 * [ratio [dict get $sizes $name]] / [ratio [dict get $sizes p0]]}]
     }
     set current(m2) $current(m1)
-    set current(cl) $current(m1)
     set current(sw) $current(m1)
     set current(m2p) $current(m1p)
     set current(swp) $current(m1p)
     set current(clp) [expr {max($current(msp) - $current(m1p), 0.0)}]
     set current(mcb) $current(pcb)
-    set current(ncr) $current(pcl)
+    set current(mcs) $current(pcs)
     set current(mcbp) $current(ncbp)
     set current(ncrp) $current(psf)
     set current(reference) $iref
@@ -326,27 +341,27 @@ proc sizing::figures {sizes design corner kit} {
     # Each bias level is a replica standing on an offset resistor, so the switching nodes
     # sit at the offset (on) and at the clamp offset (off) whatever the thresholds do.
     set sheet [get $kit res_xhigh_ohm_sq kit]
-    foreach name {rcb rcl rcbp rclp} {
+    foreach name {rcb rcs rcbp rclp} {
         set resistance($name) [expr {$sheet * [dict get $sizes $name l] / [dict get $sizes $name w]}]
     }
     set drop_rcb [expr {$current(pcb) * $resistance(rcb)}]
-    set drop_rcl [expr {$current(pcl) * $resistance(rcl)}]
+    set drop_rcs [expr {$current(pcs) * $resistance(rcs)}]
     set drop_rcbp [expr {$current(ncbp) * $resistance(rcbp)}]
     set drop_rclp [expr {($current(nsk) - $current(psf)) * $resistance(rclp)}]
     set vcn [expr {[dict get $op(mcb) vgs] + $drop_rcb * (1.0 + [dict get $model(mcb) body])}]
-    set vcln [expr {[dict get $op(ncr) vgs] + $drop_rcl * (1.0 + [dict get $model(ncr) body])}]
+    set vcs [expr {[dict get $op(mcs) vgs] + $drop_rcs * (1.0 + [dict get $model(mcs) body])}]
     set vcp [expr {$vdd - [dict get $op(mcbp) vgs] - $drop_rcbp * (1.0 + [dict get $model(mcbp) body])}]
     set tclp [expr {$vdd - $drop_rclp}]
     set vclp [expr {$tclp + [dict get $op(ncrp) vgs] + [dict get $model(ncrp) body] * $tclp}]
-    set on [follower $vcn [dict get $op(m2) vgs] [dict get $model(m2) body]]
-    set clamp [follower $vcln [dict get $op(cl) vgs] [dict get $model(cl) body]]
+    set on [follower $vcs [dict get $op(m2) vgs] [dict get $model(m2) body]]
+    set clamp $on
     set on_p [expr {$vdd - [follower [expr {$vdd - $vcp}] [dict get $op(m2p) vgs] [dict get $model(m2p) body]]}]
     set clamp_p [follower $vclp [dict get $op(clp) vgs] [dict get $model(clp) body]]
 
     set rows {}
 
     # mirror overdrives
-    foreach name {n0 nf m1 ncbp nsk msp p0 m1p pcb pcl psf ms} {
+    foreach name {n0 nf m1 ncbp nsk msp p0 m1p pcb pcs psf ms} {
         lappend rows [row "overdrive [string toupper $name]" [dict get $op($name) overdrive] \
             [dict get $limits overdrive_v] V floor]
     }
@@ -363,13 +378,13 @@ proc sizing::figures {sizes design corner kit} {
         "headroom N0 + reference" $vdd [list [dict get $op(n0) vgs] [dict get $vdsat reference]] \
         "headroom NF + P0" $vdd [list [dict get $op(p0) vgs] [dict get $vdsat nf]] \
         "headroom PCB + MCB + RCB" $vdd [list $vcn [dict get $vdsat pcb]] \
-        "headroom PCL + NCR + RCL" $vdd [list $vcln [dict get $vdsat pcl]] \
+        "headroom PCS + MCS + RCS" $vdd [list $vcs [dict get $vdsat pcs]] \
         "headroom RCBP + MCBP + NCBP" $vdd [list [expr {$vdd - $vcp}] [dict get $vdsat ncbp]] \
         "headroom RCLP + NSK" $vdd [list $drop_rclp [dict get $vdsat nsk]] \
         "headroom PSF + NCRP" $vdd [list $vclp [dict get $vdsat psf]] \
         "headroom I_n stack" $bottom [list [dict get $vdsat m1] [dict get $vdsat m2]] \
         "headroom I_p stack" [expr {$vdd - $top}] [list [dict get $vdsat m1p] [dict get $vdsat m2p]] \
-        "headroom I_n steering" [expr {$vdd - $clamp}] [list [dict get $vdsat ms] $drop_sw [dict get $vdsat cl]] \
+        "headroom I_n steering" [expr {$vdd - $clamp}] [list [dict get $vdsat ms] $drop_sw] \
         "headroom I_p steering" $clamp_p [list [dict get $vdsat msp]] \
         "drive of the I_p switch" $clamp_p [list $drive_swp] \
     ] {
