@@ -2,50 +2,60 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require mystic_lattice
 
 ml::run [info script] fdc_bias {
-    # Each mirror family keeps one finger width, 8.5 um for p0, pcb, pcl, psf
+    # Each mirror family keeps one finger width, 8.5 um for p0, pcb, pcs, psf
     # and the I_p mirror and 10 um for n0, nf, ncbp, nsk and the I_n mirror,
     # so that every mirror ratio is a ratio of finger counts.
     # device: widest finger, gate, source, drain; resistor: -, its two ends
     set pmos {
         p0   8.5 vbp  vdd  vbp
         pcb  8.5 vbp  vdd  vcn
-        pcl  8.5 vbp  vdd  vcln
+        pcs  8.5 vbp  vdd  vcr
         psf  8.5 vbp  vdd  vclp
         ccp  10  vcp  vdd  vdd
         cclp 10  vclp vdd  vdd
         mcbp 5   vcp  rcbp vcp
+        bld  4   bd   vdd  be
+        bld  4   bd   vdd  bd
+        bp   5   be   vdd  vcs
     }
     # The natives ride on the ends of the mirror shelves.
     set nmos {
-        n0   10 ibias vss  ibias
-        ncr  10 vcln  rcl  vcln
-        nf   10 ibias vss  vbp
-        ncrp 10 vclp  rclp vclp
-        ncbp 10 ibias vss  vcp
-        nsk  10 ibias vss  rclp
-        ccn  10 vcn   vss  vss
-        ccl  10 vcln  vss  vss
-        mcb  10 vcn   rcb  vcn
+        n0   10  ibias vss  ibias
+        nf   10  ibias vss  vbp
+        ncbp 10  ibias vss  vcp
+        nsk  10  ibias vss  rclp
+        bt   10  ibias vss  bt
+        bs   12  ibias vss  vcs
+        ncrp 10  vclp  rclp vclp
+        mcb  2.5 vcn   rcb  vcn
+        mcs  10  vcr   rcs  vcr
+        bin  10  vcr   bt   be
+        bin  10  vcs   bt   bd
     }
     # The resistors go on one shelf over the p devices, where the column
-    # left of the trunks has room to spare.
-    set resistors {
-        rcb  -  rcb   vss  {}
-        rcl  -  rcl   vss  {}
-        rcbp -  vdd   rcbp {}
-        rclp -  vdd   rclp {}
+    # left of the trunks has room to spare, and the decaps of the bias
+    # lines on a shelf above them.
+    set upper {
+        rcb  -   rcb  vss  {}
+        rcs  -   rcs  vss  {}
+        rcbp -   vdd  rcbp {}
+        rclp -   vdd  rclp {}
+        ccn  10  vcn  vss  vss
+        ccs  10  vcs  vss  vss
+        ccr  10  vcr  vss  vss
     }
 
     # Trunk slots are shared by the cells of fdc_frontend, which interlocks
     # them on one line of trunks.  Nets the cells share keep one slot, and
     # the inner nets of fdc_bias share slots only with those of fdc_isrc_p,
     # which never comes level with it.  vint runs between vss and vdd, and
-    # the control nets up and dn take the far slots, which the groups right
-    # of the trunks reach without passing vint; no group left of the trunks
-    # carries one of them in fdc_frontend.
-    set slots {vbp ibias vcn vcln vcp vclp rcb rcl rcbp rclp {} {} {} vss {} vdd {} {}}
+    # the control nets up and dn take the slots after vdd, which the groups
+    # right of the trunks reach without passing vint; no group left of the
+    # trunks carries one of them in fdc_frontend.  The inner nets of
+    # fdc_isrc_n follow on slots of their own.
+    set slots {vbp ibias vcn vcs vcp vclp rcb rcs rcbp rclp vcr be bd vss {} vdd bt {} {} {} {} {} {} {} {} {}}
     set groups {}
-    foreach {type devices} [list p $pmos n $nmos r $resistors] {
+    foreach {type devices} [list p $pmos n $nmos u $upper] {
         set items {}
         foreach {name widest gate source drain} $devices {
             if {$widest eq "-"} {
@@ -57,19 +67,53 @@ ml::run [info script] fdc_bias {
         dict set groups $type $items
     }
 
-    # p devices and the resistors left of the trunks, n devices right of them
+    # p devices, and the resistors and decaps with the Miller capacitor
+    # beside them, left of the trunks; n devices right of them
     set left [ml::group p -0.4 0 130 [dict get $groups p] sky130A right]
     set top [expr {[lindex [dict get $left bbox] 3] + 1.0}]
-    set upper [ml::group n -0.4 $top 130 [dict get $groups r] sky130A right]
+    set upper [ml::group n -0.4 $top 110 [dict get $groups u] sky130A right]
     set right [ml::group n [expr {[llength $slots] * 0.8 + 0.4}] 0 45 [dict get $groups n] sky130A left]
+    set size [dict get $sizes cc]
+    set x [expr {[lindex [dict get $upper bbox] 0] - 1.5 - [dict get $size w] - 1.86}]
+    set miller [ml::capacitor -w [dict get $size w] -l [dict get $size l] -at [list $x $top]]
 
-    set column [ml::union [dict get $left bbox] [dict get $upper bbox]]
+    # The capacitor's plates come over in metal4 at heights that the metal4
+    # of the groups right of the trunks leaves free: the bottom plate (vcs)
+    # from the generator's strip, the top plate (be) from under the body.
+    set terminals [concat [dict get $left terminals] [dict get $upper terminals] [dict get $right terminals]]
+    set busy [lmap terminal [dict get $right terminals] {
+        lassign $terminal net rect
+        list [lsearch $slots $net] [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
+    }]
+    lassign [dict get $miller bottom] bx0 by0 bx1 by1
+    lassign [dict get $miller top] tx0 ty0 tx1 ty1
+    foreach net {vcs be} start [list [expr {$by1 - 0.6}] [expr {$by0 - 0.7}]] step {-0.05 -0.05} {
+        set slot [lsearch $slots $net]
+        set y [ml::snap $start]
+        while {[llength [lmap entry $busy {
+            lassign $entry other level
+            if {$other > $slot || abs($level - $y) >= 0.7} continue
+            set entry
+        }]]} {
+            set y [ml::snap [expr {$y + $step}]]
+        }
+        if {$net eq "vcs"} {
+            ml::rect m4 [list $bx0 [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]]
+            lappend terminals [list vcs [list $bx1 [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]] m4]
+        } else {
+            set stub [expr {$tx1 - 1.0}]
+            ml::rect m4 [list [expr {$stub - 0.2}] [expr {$y - 0.2}] [expr {$stub + 0.2}] $ty0]
+            ml::rect m4 [list [expr {$stub - 0.2}] [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]]
+            lappend terminals [list be [list $bx1 [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]] m4]
+        }
+    }
+
+    set column [ml::union [dict get $left bbox] [dict get $upper bbox] [dict get $miller bbox]]
     set ml::outline [dict create left $column right [dict get $right bbox]]
 
     # trunks and ports
-    set terminals [concat [dict get $left terminals] [dict get $upper terminals] [dict get $right terminals]]
     lassign [ml::union $column [dict get $right bbox]] x0 y0 x1 y1
-    set ports {vdd vss ibias vbp vcn vcln vcp vclp}
+    set ports {vdd vss ibias vbp vcn vcs vcp vclp}
     set trunks [ml::trunks $terminals $slots 0 $y0 $y1 $ports]
     set index 0
     foreach net $ports {

@@ -26,7 +26,7 @@ ml::run [info script] fdc_frontend {
         set dy [ml::snap $dy]
         box values 0 0 0 0
         getcell $cell child 0 0 parent 0 [ml::um $dy]
-        dict set placed $cell [dict create dy $dy pins [dict get $view pins]]
+        dict set placed $cell [dict create dy $dy pins [dict get $view pins] routes [dict get $view routes]]
         dict for {side rect} $outline {
             if {[llength $rect] == 4} {
                 dict set tops $side [expr {[lindex $rect 3] + $dy}]
@@ -44,13 +44,14 @@ ml::run [info script] fdc_frontend {
         vint  {fdc_isrc_n vint fdc_isrc_p vint}
         vbp   {fdc_bias vbp fdc_isrc_n vbp fdc_isrc_p vbp}
         vcn   {fdc_bias vcn fdc_isrc_n vcn}
-        vcln  {fdc_bias vcln fdc_isrc_n vcln}
+        vcs   {fdc_bias vcs fdc_isrc_n vcs}
         vcp   {fdc_bias vcp fdc_isrc_p vcp}
         vclp  {fdc_bias vclp fdc_isrc_p vclp}
     }
 
     # one metal3 line over the trunks of each net
     set ports {vdd vss ibias up dn vint}
+    set lines {}
     foreach {net joined} $nets {
         set rects {}
         foreach {cell port} $joined {
@@ -66,8 +67,37 @@ ml::run [info script] fdc_frontend {
             }
         }
         ml::rect m3 $line
+        lappend lines $net $line
         if {$net in $ports} {
             ml::pin $net m3 $line [expr {[lsearch $ports $net] + 1}]
+        }
+    }
+
+    # The slot lists are matched by hand, so check that no two nets meet
+    # on a slot: the lines above and the trunks of the cells' inner nets
+    # keep 0.3 um apart wherever they share one.
+    set ported {}
+    foreach {net joined} $nets {
+        foreach {cell port} $joined {
+            dict set ported $cell $port $net
+        }
+    }
+    dict for {cell view} $placed {
+        foreach {net rect} [dict get $view routes] {
+            if {![dict exists $ported $cell $net]} {
+                lassign $rect x0 y0 x1 y1
+                set dy [dict get $view dy]
+                lappend lines $cell/$net [list $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]]
+            }
+        }
+    }
+    foreach {net rect} $lines {
+        lassign $rect x0 y0 -> y1
+        foreach {other span} $lines {
+            lassign $span u0 v0 -> v1
+            if {$net ne $other && abs($x0 - $u0) < 0.01 && $y0 < $v1 + 0.3 && $v0 < $y1 + 0.3} {
+                error "$net and $other meet on the slot at x = $x0 um"
+            }
         }
     }
 }

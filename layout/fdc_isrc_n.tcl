@@ -6,12 +6,17 @@ ml::run [info script] fdc_isrc_n {
     # level with its neighbours below in fdc_frontend.
     set source [ml::switched_source -polarity n \
         -mirror [ml::fingers $sizes m1 10] \
+        -shield [ml::fingers $sizes m3 10] \
         -cascode [ml::fingers $sizes m2 5] \
         -steer [ml::fingers $sizes ms 8.5] \
         -switch [ml::fingers $sizes sw 10] \
         -clamp [ml::fingers $sizes cl 2] \
-        -left 130 -right 45 -split 6 -rise -3.92 \
-        -slots {vbp vbn vcn vcln {} {} {} {} {} {} sn ps q vss vint vdd {} dn}]
+        -inverter_p [ml::size $sizes ivp] -inverter_n [ml::size $sizes ivn] \
+        -delay_p [ml::size $sizes dlp] -delay_n [ml::size $sizes dln] \
+        -gate_up [ml::size $sizes gpu] -gate_down [ml::size $sizes gpd] \
+        -steer_up [ml::size $sizes spu] -steer_down [ml::size $sizes spd] \
+        -left 130 -right 45 -rise 0 \
+        -slots {vbp vbn vcn vcs {} {} {} {} {} {} {} {} {} vss vint vdd {} dn sn ps q st gn a b c}]
 
     set ml::outline [dict get $source outline]
     set index 0

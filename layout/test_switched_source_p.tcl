@@ -7,7 +7,11 @@ ml::run [info script] test_switched_source_p {
         -cascode [ml::fingers $sizes tsspm2 10] \
         -steer [ml::fingers $sizes tsspms 10] \
         -switch [ml::fingers $sizes tsspsw 10] \
-        -clamp [ml::fingers $sizes tsspcl 10]]
+        -clamp [ml::fingers $sizes tsspcl 10] \
+        -inverter_p [ml::size $sizes tsspivp] -inverter_n [ml::size $sizes tsspivn] \
+        -delay_p [ml::size $sizes tsspdlp] -delay_n [ml::size $sizes tsspdln] \
+        -gate_up [ml::size $sizes tsspgpu] -gate_down [ml::size $sizes tsspgpd] \
+        -steer_up [ml::size $sizes tsspspu] -steer_down [ml::size $sizes tsspspd]]
 
     set index 0
     foreach net [dict get $source ports] {

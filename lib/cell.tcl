@@ -26,7 +26,9 @@ proc ml::kind {sizes name} {
 # Draw a cell from a layout script and write build/mag/CELL.mag and
 # build/gds/CELL.gds; root is the repository root.  The script may set
 # ml::outline to the extents of its columns {left rect right rect}, for the
-# cell above to interlock them with its neighbours.
+# cell above to interlock them with its neighbours.  ml::routes collects the
+# trunks that ml::trunks draws, {net rect ...}, for the cell above to check
+# that no two nets meet on one slot.
 proc ml::build {root cell body} {
     file mkdir [file join $root build mag] [file join $root build gds]
     cd [file join $root build mag]
@@ -35,6 +37,7 @@ proc ml::build {root cell body} {
     select top cell
     variable pins {}
     variable outline {}
+    variable routes {}
     uplevel #0 $body
     select top cell
     writeall force
@@ -44,7 +47,7 @@ proc ml::build {root cell body} {
     units internal
     set bbox [lmap value [box values] {expr {$value * 0.005}}]
     set file [open $cell.pins w]
-    puts $file [list bbox $bbox pins $pins outline $outline]
+    puts $file [list bbox $bbox pins $pins outline $outline routes $routes]
     close $file
 }
 

@@ -3,6 +3,7 @@ namespace eval ml {
     variable grid 0.005
     variable pins {}
     variable outline {}
+    variable routes {}
 
     # device kinds drawn by the primitives
     variable kinds {

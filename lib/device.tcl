@@ -176,9 +176,11 @@ proc ml::mos_at {kind size x y {ends {}}} {
 # slot every 0.8 um from x; an empty name leaves its slot free.  A strap that
 # ends left of its trunk comes over in metal2.  One that starts right of it
 # climbs to metal4 at its left end, so that groups on both sides of the
-# trunks can use the same heights.  Trunks of the nets in full run from y0
-# to y1, the others only along their own straps.
+# trunks can use the same heights.  A terminal {net rect m4} is a metal4
+# wire that ends left of its trunk and drops onto it.  Trunks of the nets
+# in full run from y0 to y1, the others only along their own straps.
 proc ml::trunks {terminals nets x y0 y1 {full *}} {
+    variable routes
     set slots {}
     set k 0
     foreach net $nets {
@@ -190,14 +192,20 @@ proc ml::trunks {terminals nets x y0 y1 {full *}} {
 
     set levels {}
     foreach terminal $terminals {
-        lassign $terminal net rect
+        lassign $terminal net rect layer
         if {![dict exists $slots $net]} {
             error "ml::trunks: no trunk for net '$net'"
         }
         set tx [dict get $slots $net]
         lassign $rect x0 ry0 x1 ry1
         set ty [snap [expr {($ry0 + $ry1) / 2.0}]]
-        if {$x1 <= $tx} {
+        if {$layer eq "m4"} {
+            if {$x1 > $tx - 0.2} {
+                error "ml::trunks: a metal4 wire of net '$net' does not end left of its trunk"
+            }
+            rect m4 [list $x1 [expr {$ty - 0.2}] [expr {$tx + 0.2}] [expr {$ty + 0.2}]]
+            via3 $tx $ty
+        } elseif {$x1 <= $tx} {
             rect m2 [list $x1 [expr {$ty - 0.13}] [expr {$tx + 0.185}] [expr {$ty + 0.13}]]
             via2 $tx $ty
         } elseif {$x0 >= $tx} {
@@ -227,6 +235,7 @@ proc ml::trunks {terminals nets x y0 y1 {full *}} {
         set rect [list [expr {$tx - 0.2}] $low [expr {$tx + 0.2}] $high]
         rect m3 $rect
         dict set result $net $rect
+        lappend routes $net $rect
     }
     return $result
 }
@@ -290,7 +299,9 @@ proc ml::piece_shape {piece} {
     set finger [finger_width [dict get $piece size w] $nf]
     set space [expr {[string match *_03v3_* [dict get $piece kind]] ? 1.2 : 0.6}]
     set levels [list $drain 0.16 $source 0.86 $gate [expr {$finger + 1.6}]]
-    if {[dict exists $piece tied]} {
+    if {[dict exists $piece tracked]} {
+        set levels [lrange $levels 4 5]
+    } elseif {[dict exists $piece tied]} {
         set levels [lreplace $levels 2 3]
     }
     return [dict create width [mos_width $l $nf] height [expr {$finger + 1.76}] space $space \
@@ -334,6 +345,7 @@ proc ml::orders {nets routing tied} {
 # ml::group.
 proc ml::shelves {items width {routing {}}} {
     set tie [expr {[dict exists $routing tie] ? [dict get $routing tie] : ""}]
+    set tracked [expr {[dict exists $routing tracks] && [dict get $routing tracks]}]
     set shelves {}
     set shelf {}
     set used 0
@@ -358,6 +370,9 @@ proc ml::shelves {items width {routing {}}} {
                 if {[llength $windows]} {
                     dict set piece windows $windows
                 }
+                if {$tracked} {
+                    dict set piece tracked 1
+                }
             }
             set start 0
             if {[llength $shelf]} {
@@ -375,7 +390,7 @@ proc ml::shelves {items width {routing {}}} {
                 if {![llength $shelf]} {
                     error "ml::group: a piece of $kind does not fit on a shelf $width um wide"
                 }
-                lappend shelves $shelf
+                lappend shelves [expr {$tracked ? [tracks $shelf] : $shelf}]
                 set shelf {}
                 set used 0
                 continue
@@ -407,9 +422,43 @@ proc ml::shelves {items width {routing {}}} {
         }
     }
     if {[llength $shelf]} {
-        lappend shelves $shelf
+        lappend shelves [expr {$tracked ? [tracks $shelf] : $shelf}]
     }
     return $shelves
+}
+
+# With routing's tracks set, the source and drain straps of a shelf lie on
+# tracks under it, 0.7 um apart and one a net, which every piece reaches
+# down its own columns; only the gate straps then lift pieces.  The pieces
+# rise by what the tracks below the first two need.
+proc ml::tracks {shelf} {
+    set nets {}
+    foreach piece $shelf {
+        if {[dict get $piece kind] eq "resistor"} {
+            error "ml::group: a shelf on tracks takes no resistor"
+        }
+        lassign [dict get $piece nets] -> source drain
+        foreach end {drain source} net [list $drain $source] {
+            if {!($end eq "source" && [dict exists $piece tied]) && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    set base [snap [expr {max(0.0, 0.7 * ([llength $nets] - 2))}]]
+    lmap piece $shelf {
+        set dy [snap [expr {[dict get $piece dy] + $base}]]
+        lassign [dict get $piece nets] -> source drain
+        set levels {}
+        foreach end {drain source} net [list $drain $source] {
+            if {$end eq "source" && [dict exists $piece tied]} continue
+            set offset [snap [expr {$base + 0.86 - 0.7 * [lsearch -exact $nets $net] - $dy}]]
+            dict set piece tracks $end $offset
+            lappend levels $net $offset
+        }
+        dict set piece levels [concat $levels [dict get $piece levels]]
+        dict set piece dy $dy
+        set piece
+    }
 }
 
 proc ml::lift {shelf shape} {
@@ -570,8 +619,14 @@ proc ml::group {type x y width items kit {side right} {routing {}}} {
                     dict set way source [list tie [expr {$bottom - 0.65}]]
                 }
                 foreach end {source drain} net [list $source $drain] {
+                    set track {}
+                    if {[dict exists $piece tracks $end]} {
+                        set track [snap [expr {$py + [dict get $piece tracks $end]}]]
+                    }
                     if {$net in $joined} {
-                        dict set way $end pads
+                        dict set way $end [list pads {*}$track]
+                    } elseif {$track ne ""} {
+                        dict set way $end [list strap $track]
                     }
                 }
                 if {[dict exists $piece windows] && $drain in $local} {

@@ -1,43 +1,108 @@
 proc ml::switched_source {args} {
-    set o [options ml::switched_source {
+    set logic {inverter_p inverter_n delay_p delay_n gate_up gate_down steer_up steer_down}
+    set spec {
         {polarity choice {n p}}
         {mirror raw {}}
+        {shield raw {} {}}
         {cascode raw {}}
         {steer raw {}}
         {switch raw {}}
         {clamp raw {}}
-        {at point {} {0 0}}
-        {left number {5 1000} 100}
-        {right number {5 1000} 100}
-        {split integer {1 100} 100}
-        {rise number {-1000 1000} 0}
-        {slots raw {} {}}
+    }
+    foreach role $logic {
+        lappend spec [list $role raw {} {}]
+    }
+    lappend spec \
+        {at point {} {0 0}} \
+        {left number {5 1000} 100} \
+        {right number {5 1000} 100} \
+        {split integer {1 100} 100} \
+        {rise number {-1000 1000} 0} \
+        {slots raw {} {}} \
         {kit kit {} sky130A}
-    } $args]
+    set o [options ml::switched_source $spec $args]
     set polarity [dict get $o polarity]
     set kit [dict get $o kit]
 
-    # role: kind, group, gate, source and drain nets
+    # The logic roles come all together.  With them the cascode gate is
+    # switched, and either polarity takes the same steering branch, mirrored:
+    # the switch sits between the steering device and q, and the clamp is a
+    # copy of the cascode with its gate on the switched gate's line.
+    set given [lmap role $logic {if {[dict get $o $role] eq ""} continue; set role}]
+    set switched [expr {[llength $given] > 0}]
+    if {$switched} {
+        foreach role $logic {
+            if {$role ni $given} {
+                fail ml::switched_source "-$role is missing (a switched cascode gate takes -[join $logic {, -}])"
+            }
+        }
+    }
+    set shielded [expr {[dict get $o shield] ne ""}]
+
+    # role: kind, gate, source and drain of each device
     if {$polarity eq "n"} {
         set mirror_kind nfet_01v8_lvt
-        set pair_nets {gate vbn source vss mid sn cascode_gate vcn drain vint}
-        set roles {
-            clamp  {nfet_03v3_nvt n vcln sn q}
-            steer  {pfet_01v8_lvt p vbp vdd ps}
-            switch {pfet_01v8_lvt p dn ps q}
+        lassign {vbn vss sn vcn} bias rail node line
+        if {$switched} {
+            set gate gn
+            set roles {
+                clamp      {{nfet_01v8_lvt vcs sn q}}
+                steer      {{pfet_01v8_lvt vbp vdd ps}}
+                switch     {{pfet_01v8_lvt st ps q}}
+                inverter_p {{pfet_01v8_lvt dn vdd a}}
+                inverter_n {{nfet_01v8_lvt dn vss a}}
+                delay_p    {{pfet_01v8_lvt a vdd b} {pfet_01v8_lvt b vdd c}}
+                delay_n    {{nfet_01v8_lvt a vss b} {nfet_01v8_lvt b vss c}}
+                gate_up    {{pfet_01v8_lvt a vcs gn} {pfet_01v8_lvt c vcs gn}}
+                gate_down  {{nfet_01v8_lvt a gx gn} {nfet_01v8_lvt c vss gx}}
+                steer_up   {{pfet_01v8_lvt a vdd sx} {pfet_01v8_lvt c sx st}}
+                steer_down {{nfet_01v8_lvt a vss st} {nfet_01v8_lvt c vss st}}
+            }
+            set ports {vdd vss vbn vcn vcs vbp dn vint}
+            set inner {sn ps q st gn a b c gx sx}
+        } else {
+            set gate vcn
+            set roles {
+                clamp  {{nfet_03v3_nvt vcln sn q}}
+                steer  {{pfet_01v8_lvt vbp vdd ps}}
+                switch {{pfet_01v8_lvt dn ps q}}
+            }
+            set ports {vdd vss vbn vcn vcln vbp dn vint}
+            set inner {sn ps q}
         }
-        set ports {vdd vss vbn vcn vcln vbp dn vint}
-        set inner {sn ps q}
     } else {
         set mirror_kind pfet_01v8_lvt
-        set pair_nets {gate vbp source vdd mid snp cascode_gate vcp drain vint}
-        set roles {
-            switch {pfet_01v8_lvt p up snp ns}
-            steer  {nfet_01v8_lvt n vbn vss ns}
-            clamp  {nfet_03v3_nvt n vclp ns vdd}
+        lassign {vbp vdd snp vcp} bias rail node line
+        if {$switched} {
+            set gate gp
+            set roles {
+                switch     {{nfet_01v8_lvt st ns q}}
+                steer      {{nfet_01v8_lvt vbn vss ns}}
+                clamp      {{pfet_01v8_lvt vcsp snp q}}
+                inverter_p {{pfet_01v8_lvt up vdd a}}
+                inverter_n {{nfet_01v8_lvt up vss a}}
+                delay_p    {{pfet_01v8_lvt a vdd b} {pfet_01v8_lvt b vdd c}}
+                delay_n    {{nfet_01v8_lvt a vss b} {nfet_01v8_lvt b vss c}}
+                gate_up    {{pfet_01v8_lvt a gx gp} {pfet_01v8_lvt c vdd gx}}
+                gate_down  {{nfet_01v8_lvt a vcsp gp} {nfet_01v8_lvt c vcsp gp}}
+                steer_up   {{pfet_01v8_lvt a vdd st} {pfet_01v8_lvt c vdd st}}
+                steer_down {{nfet_01v8_lvt a vss sx} {nfet_01v8_lvt c sx st}}
+            }
+            set ports {vdd vss vbp vcp vcsp vbn up vint}
+            set inner {snp ns q st gp a b c gx sx}
+        } else {
+            set gate vcp
+            set roles {
+                switch {{pfet_01v8_lvt up snp ns}}
+                steer  {{nfet_01v8_lvt vbn vss ns}}
+                clamp  {{nfet_03v3_nvt vclp ns vdd}}
+            }
+            set ports {vdd vss vbp vcp vclp vbn up vint}
+            set inner {snp ns}
         }
-        set ports {vdd vss vbp vcp vclp vbn up vint}
-        set inner {snp ns}
+    }
+    if {$shielded} {
+        set inner [linsert $inner 0 mid]
     }
 
     # sizes of every role
@@ -45,23 +110,38 @@ proc ml::switched_source {args} {
     foreach role {mirror cascode} {
         dict set sizes $role [check_size ml::switched_source $role $mirror_kind [dict get $o $role]]
     }
-    dict for {role rule} $roles {
+    if {$shielded} {
+        dict set sizes shield [check_size ml::switched_source shield $mirror_kind [dict get $o shield]]
+    }
+    dict for {role devices} $roles {
         if {[dict get $o $role] eq ""} {
             fail ml::switched_source "-$role is missing"
         }
-        dict set sizes $role [check_size ml::switched_source $role [lindex $rule 0] [dict get $o $role]]
+        set kind [lindex $devices 0 0]
+        dict set sizes $role [check_size ml::switched_source $role $kind [dict get $o $role]]
     }
 
     # The first split fingers of the mirror go left of the trunks on rows,
-    # with the cascode beside them; the rest of the mirror and the roles go
-    # right of them, stacked, in a group of each type.
-    lassign [lmap terminal {gate source mid cascode_gate drain} {dict get $pair_nets $terminal}] \
-        gate source mid cascode_gate drain
+    # with the shield, or else the cascode, beside them; the rest of the
+    # mirror and the roles go right of them, stacked, in a group of each
+    # type.  A shielded mirror stays whole on the rows, so that mid never
+    # leaves them.
     set other [expr {$polarity eq "n" ? "p" : "n"}]
     set mirror [dict get $sizes mirror]
     set nf [dict get $mirror nf]
     set finger [finger_width [dict get $mirror w] $nf]
     set split [expr {min([dict get $o split], $nf)}]
+    if {$shielded && $split < $nf} {
+        fail ml::switched_source "-split $split leaves mirror fingers off the rows, which a shielded mirror cannot do"
+    }
+    if {$shielded} {
+        set beside [list $mirror_kind [dict get $sizes shield]]
+        set row_nets [list $bias $rail mid $line $node]
+    } else {
+        set beside [list $mirror_kind [dict get $sizes cascode]]
+        set row_nets [list $bias $rail $node $gate vint]
+    }
+
     # Mirror and steering source drains sit in saturation and take contact
     # windows, as the cascode's drain does in ml::mirror_rows; the switch,
     # the clamp and every source on a local net keep full contacts.
@@ -69,31 +149,47 @@ proc ml::switched_source {args} {
     if {$split < $nf} {
         dict lappend right $polarity [list $mirror_kind \
             [dict create w [expr {$finger * ($nf - $split)}] l [dict get $mirror l] nf [expr {$nf - $split}]] \
-            $gate $source $mid bottom]
+            $bias $rail $node bottom]
     }
-    dict for {role rule} $roles {
-        lassign $rule kind group gate_net source_net drain_net
-        set item [list $kind [dict get $sizes $role] $gate_net $source_net $drain_net]
-        if {$role eq "steer"} {
-            lappend item bottom
+    if {$shielded} {
+        dict lappend right $polarity [list $mirror_kind [dict get $sizes cascode] $gate $node vint]
+    }
+    dict for {role devices} $roles {
+        foreach device $devices {
+            lassign $device kind gate_net source_net drain_net
+            set item [list $kind [dict get $sizes $role] $gate_net $source_net $drain_net]
+            if {$role eq "steer"} {
+                lappend item bottom
+            }
+            dict lappend right [string index $kind 0] $item
         }
-        dict lappend right $group $item
     }
 
     # Devices with more local nets go first, next to the trunks, and of
-    # those the narrower first.
+    # those the narrower first.  On tracks the widest go first instead, so
+    # that a device as wide as the group is not split over two shelves.
     dict for {group items} $right {
         set counted [lmap item $items {
             set size [lindex $item 1]
             list [llength [lmap net [lrange $item 3 4] {if {$net ni $inner} continue; set net}]] \
                 [mos_width [dict get $size l] [dict get $size nf]] $item
         }]
-        set counted [lsort -real -index 1 $counted]
-        dict set right $group [lmap entry [lsort -integer -decreasing -index 0 $counted] {lindex $entry 2}]
+        if {$switched} {
+            set counted [lsort -real -decreasing -index 1 $counted]
+        } else {
+            set counted [lsort -real -index 1 $counted]
+            set counted [lsort -integer -decreasing -index 0 $counted]
+        }
+        dict set right $group [lmap entry $counted {lindex $entry 2}]
     }
 
     # where each local net has devices
-    set places [dict create $mid left]
+    set places {}
+    foreach net $row_nets {
+        if {$net in $inner} {
+            dict set places $net left
+        }
+    }
     dict for {group items} $right {
         foreach item $items {
             foreach net [lrange $item 3 4] {
@@ -106,7 +202,7 @@ proc ml::switched_source {args} {
 
     set slots [dict get $o slots]
     if {![llength $slots]} {
-        set slots [concat $ports $inner]
+        set slots [concat $ports [lmap net $inner {if {$net eq "mid"} continue; set net}]]
     }
     # Groups either side of the trunks, which start at -at; the column right
     # of them starts rise above the left one.
@@ -114,8 +210,12 @@ proc ml::switched_source {args} {
     set terminals {}
     set drawn [mirror_rows $polarity [expr {$x - 0.4}] $y [dict get $o left] \
         [list $mirror_kind [dict create w [expr {$finger * $split}] l [dict get $mirror l] nf $split]] \
-        [list $mirror_kind [dict get $sizes cascode]] [list $gate $source $mid $cascode_gate $drain] $kit]
-    lappend terminals {*}[dict get $drawn terminals]
+        $beside $row_nets $kit]
+    foreach terminal [dict get $drawn terminals] {
+        if {[lindex $terminal 0] ne "mid"} {
+            lappend terminals $terminal
+        }
+    }
     set outline [dict create left [dict get $drawn bbox] right {}]
     set spine [expr {$x + [llength $slots] * 0.8 + 0.4}]
     set level [expr {$y + [dict get $o rise]}]
@@ -125,7 +225,7 @@ proc ml::switched_source {args} {
                 if {![dict exists $places $net] || [dict get $places $net] ne [list $group]} continue
                 set net
             }]
-            set routing [dict create local $inner internal $internal tie 1]
+            set routing [dict create local $inner internal $internal tie 1 tracks $switched]
             set drawn [group $group $spine $level [dict get $o right] $items $kit left $routing]
             lappend terminals {*}[dict get $drawn terminals]
             dict set outline right [union [dict get $outline right] [dict get $drawn bbox]]

@@ -193,6 +193,39 @@ test resistor-good {} -body {
         [expr {[lindex [dict get $drawn a] 1] < [lindex [dict get $drawn b] 1]}]
 } -result {{0.000 -40.000 19.060} 1 1}
 
+# ml::capacitor
+
+test capacitor-missing-l {} -body {
+    refused {ml::capacitor: -l is missing} ml::capacitor -w 12
+} -result refused
+
+test capacitor-garbled-w {} -body {
+    refused {ml::capacitor: -w is not a number: '12u'} ml::capacitor -w 12u -l 12
+} -result refused
+
+test capacitor-w-under {} -body {
+    refused {ml::capacitor: -w 1.99 is out of range*} ml::capacitor -w 1.99 -l 12
+} -result refused
+
+test capacitor-l-over {} -body {
+    refused {ml::capacitor: -l 30.01 is out of range*} ml::capacitor -w 12 -l 30.01
+} -result refused
+
+test capacitor-off-grid {} -body {
+    refused {ml::capacitor: -l 12.005 um is off the 10 nm grid} ml::capacitor -w 12 -l 12.005
+} -result refused
+
+test capacitor-nokit {} -body {
+    refused {ml::capacitor: -kit 'nokit' is not supported*} ml::capacitor -w 12 -l 12 -kit nokit
+} -result refused
+
+test capacitor-good {} -body {
+    set drawn [ml::capacitor -w 12 -l 6 -at {-40 -40}]
+    lassign [dict get $drawn top] x0 y0 x1 y1
+    lassign [dict get $drawn bottom] u0
+    list [microns [dict get $drawn bbox]] [expr {$x1 < $u0}] [microns [list [expr {$y1 - $y0}]]]
+} -result {{-40.000 -40.000 -26.140 -33.600} 1 5.610}
+
 # ml::mos
 
 test mos-ends {} -body {
@@ -255,6 +288,22 @@ test shelves-lift {} -body {
     lmap piece [lindex $shelves 0] {list [format %.2f [dict get $piece dy]] [dict get $piece nets]}
 } -result {{0.00 {a vss b}} {0.70 {a c vss}} {1.40 {e vss c}}}
 
+test shelves-tracks {} -body {
+    set shelves [ml::shelves {
+        {nfet_01v8_lvt {w 1 l 0.15 nf 1} a vss b}
+        {nfet_01v8_lvt {w 1 l 0.15 nf 1} b vss c}
+        {nfet_01v8_lvt {w 1 l 0.15 nf 1} c d e}
+    } 20 {tie vss tracks 1}]
+    lmap piece [lindex $shelves 0] {
+        list [format %.2f [dict get $piece dy]] [dict get $piece tracks]
+    }
+} -result {{1.40 {drain 0.86}} {2.10 {drain -0.54}} {2.80 {drain -1.94 source -2.64}}}
+
+test shelves-tracks-resistor {} -body {
+    refused {ml::group: a shelf on tracks takes no resistor} \
+        ml::shelves {{resistor {l 16.5} a b}} 30 {tracks 1}
+} -result refused
+
 test shelves-too-narrow {} -body {
     refused {ml::group: a piece of resistor does not fit*} ml::shelves {{resistor {l 16.5} a b}} 10
 } -result refused
@@ -275,6 +324,18 @@ test stack-resistors-take-no-taps {} -body {
     set stack [ml::stack $shelves]
     list [llength [dict get $stack bottoms]] [llength [dict get $stack rows]]
 } -result {3 0}
+
+# ml::trunks
+
+test trunks-metal4 {} -body {
+    set drawn [ml::trunks {{be {-20 -200.2 -19.4 -199.8} m4} {vss {-3 -201.13 -0.4 -200.87}}} {vss be} 0 -202 -198 vss]
+    list [microns [dict get $drawn be]] [microns [dict get $drawn vss]]
+} -result {{0.800 -200.200 1.200 -199.200} {0.000 -202.000 0.400 -198.000}}
+
+test trunks-metal4-across {} -body {
+    refused {ml::trunks: a metal4 wire of net 'be' does not end left of its trunk} \
+        ml::trunks {{be {-20 -210.2 1.2 -209.8} m4}} {vss be} 0 -212 -208 vss
+} -result refused
 
 # ml::group
 
@@ -422,3 +483,85 @@ test switched_source-good-p {} -body {
     set drawn [ml::switched_source {*}$small_p -at {60 60}]
     list [dict get $drawn ports] [lsort [dict keys [dict get $drawn trunks]]]
 } -result {{vdd vss vbp vcp vclp vbn up vint} {ns snp up vbn vbp vclp vcp vdd vint vss}}
+
+# the switched cascode gate and the shield
+
+set logic {
+    -inverter_p {w 1 l 0.35} -inverter_n {w 0.42 l 0.15} -delay_p {w 1 l 1} -delay_n {w 0.42 l 1}
+    -gate_up {w 2 l 0.35} -gate_down {w 1 l 0.15} -steer_up {w 2 l 0.35} -steer_down {w 0.42 l 0.15}
+}
+set switched_n [concat [lreplace $small_n end end {w 2 l 0.5}] $logic]
+set switched_p [concat [lreplace $small_p end end {w 1 l 0.5}] [lreplace $small_p 9 9 {w 1 l 0.15}] $logic]
+
+test switched_source-logic-missing {} -body {
+    refused {ml::switched_source: -inverter_n is missing (a switched cascode gate takes -inverter_p, *)} \
+        ml::switched_source {*}$small_n -inverter_p {w 1 l 0.35}
+} -result refused
+
+test switched_source-logic-one-short {} -body {
+    refused {ml::switched_source: -steer_down is missing*} ml::switched_source {*}[lrange $switched_n 0 end-2]
+} -result refused
+
+test switched_source-shield-garbled {} -body {
+    refused {ml::switched_source: -shield width is not a number: 'wide'} \
+        ml::switched_source {*}$switched_n -shield {w wide l 4}
+} -result refused
+
+test switched_source-gate-up-garbled {} -body {
+    refused {ml::switched_source: -gate_up needs a size*} ml::switched_source {*}$switched_n -gate_up {w 2 l}
+} -result refused
+
+test switched_source-delay-n-garbled {} -body {
+    refused {ml::switched_source: -delay_n finger count is not a whole number: 'two'} \
+        ml::switched_source {*}$switched_n -delay_n {w 0.42 l 1 nf two}
+} -result refused
+
+test switched_source-gate-down-length-under {} -body {
+    refused {ml::switched_source: -gate_down length 0.14 um is out of range for nfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_n -gate_down {w 1 l 0.14}
+} -result refused
+
+test switched_source-inverter-p-width-under {} -body {
+    refused {ml::switched_source: -inverter_p width 0.41 um over 1 finger(s) is out of range*} \
+        ml::switched_source {*}$switched_n -inverter_p {w 0.41 l 0.35}
+} -result refused
+
+test switched_source-steer-up-length-over {} -body {
+    refused {ml::switched_source: -steer_up length 20.01 um is out of range for pfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_n -steer_up {w 2 l 20.01}
+} -result refused
+
+test switched_source-shield-length-under {} -body {
+    refused {ml::switched_source: -shield length 0.14 um is out of range for nfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_n -shield {w 4 l 0.14}
+} -result refused
+
+test switched_source-switched-clamp-is-lvt {} -body {
+    refused {ml::switched_source: -clamp length 0.14 um is out of range for nfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_n -clamp {w 1 l 0.14}
+} -result refused
+
+test switched_source-switched-p-switch-is-n {} -body {
+    refused {ml::switched_source: -switch length 0.14 um is out of range for nfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_p -switch {w 1 l 0.14}
+} -result refused
+
+test switched_source-shield-split {} -body {
+    refused {ml::switched_source: -split 1 leaves mirror fingers off the rows*} \
+        ml::switched_source {*}$switched_n -shield {w 4 l 1} -split 1
+} -result refused
+
+test switched_source-switched-nokit {} -body {
+    refused {ml::switched_source: -kit 'nokit' is not supported*} \
+        ml::switched_source {*}$switched_n -shield {w 4 l 1} -kit nokit
+} -result refused
+
+test switched_source-good-switched-n {} -body {
+    set drawn [ml::switched_source {*}$switched_n -shield {w 4 l 1} -at {0 260}]
+    list [dict get $drawn ports] [lsort [dict keys [dict get $drawn trunks]]]
+} -result {{vdd vss vbn vcn vcs vbp dn vint} {a b c dn gn q sn st vbn vbp vcn vcs vdd vint vss}}
+
+test switched_source-good-switched-p {} -body {
+    set drawn [ml::switched_source {*}$switched_p -at {60 260}]
+    list [dict get $drawn ports] [lsort [dict keys [dict get $drawn trunks]]]
+} -result {{vdd vss vbp vcp vcsp vbn up vint} {a b c gp q snp st up vbn vbp vcp vcsp vdd vint vss}}
