@@ -6,40 +6,41 @@ ml::run [info script] fdc_bias {
     # and the I_p mirror and 10 um for n0, nf, ncbp, nsk and the I_n mirror,
     # so that every mirror ratio is a ratio of finger counts.
     # device: widest finger, gate, source, drain; resistor: -, its two ends
+    # The small devices go on the first shelves, so that the inner nets of
+    # fdc_bias stay in its lower part and their slots can carry the inner
+    # nets of fdc_isrc_n above it.
     set pmos {
+        mcbp 5   vcp  rcbp vcp
+        bld  4   bd   vdd  be
+        bld  4   bd   vdd  bd
+        bp   5   be   vdd  vcs
         p0   8.5 vbp  vdd  vbp
         pcb  8.5 vbp  vdd  vcn
         pcs  8.5 vbp  vdd  vcr
         psf  8.5 vbp  vdd  vclp
         ccp  10  vcp  vdd  vdd
         cclp 10  vclp vdd  vdd
-        mcbp 5   vcp  rcbp vcp
-        bld  4   bd   vdd  be
-        bld  4   bd   vdd  bd
-        bp   5   be   vdd  vcs
     }
-    # The natives ride on the ends of the mirror shelves.
+    # The resistors take the bottom shelves right of the trunks, and the
+    # native rides on the end of the shelf of small devices.
     set nmos {
-        n0   10  ibias vss  ibias
-        nf   10  ibias vss  vbp
-        ncbp 10  ibias vss  vcp
-        nsk  10  ibias vss  rclp
-        bt   10  ibias vss  bt
+        rcb  -   rcb   vss  {}
+        rcs  -   rcs   vss  {}
+        rcbp -   vdd   rcbp {}
+        rclp -   vdd   rclp {}
         bs   12  ibias vss  vcs
-        ncrp 10  vclp  rclp vclp
-        mcb  2.5 vcn   rcb  vcn
+        mcb  5   vcn   rcb  vcn
         mcs  10  vcr   rcs  vcr
         bin  10  vcr   bt   be
         bin  10  vcs   bt   bd
+        ncrp 10  vclp  rclp vclp
+        bt   10  ibias vss  bt
+        ncbp 10  ibias vss  vcp
+        nsk  10  ibias vss  rclp
+        n0   10  ibias vss  ibias
+        nf   10  ibias vss  vbp
     }
-    # The resistors go on one shelf over the p devices, where the column
-    # left of the trunks has room to spare, and the decaps of the bias
-    # lines on a shelf above them.
-    set upper {
-        rcb  -   rcb  vss  {}
-        rcs  -   rcs  vss  {}
-        rcbp -   vdd  rcbp {}
-        rclp -   vdd  rclp {}
+    set decaps {
         ccn  10  vcn  vss  vss
         ccs  10  vcs  vss  vss
         ccr  10  vcr  vss  vss
@@ -53,9 +54,9 @@ ml::run [info script] fdc_bias {
     # right of the trunks reach without passing vint; no group left of the
     # trunks carries one of them in fdc_frontend.  The inner nets of
     # fdc_isrc_n follow on slots of their own.
-    set slots {vbp ibias vcn vcs vcp vclp rcb rcs rcbp rclp vcr be bd vss {} vdd bt {} {} {} {} {} {} {} {} {}}
+    set slots {vbp ibias vcn vcs vcp vclp rcb rcs rcbp rclp vcr be bd vss {} vdd bt {}}
     set groups {}
-    foreach {type devices} [list p $pmos n $nmos u $upper] {
+    foreach {type devices} [list p $pmos n $nmos d $decaps] {
         set items {}
         foreach {name widest gate source drain} $devices {
             if {$widest eq "-"} {
@@ -67,27 +68,27 @@ ml::run [info script] fdc_bias {
         dict set groups $type $items
     }
 
-    # p devices, and the resistors and decaps with the Miller capacitor
-    # beside them, left of the trunks; n devices right of them
-    set left [ml::group p -0.4 0 130 [dict get $groups p] sky130A right]
-    set top [expr {[lindex [dict get $left bbox] 3] + 1.0}]
-    set upper [ml::group n -0.4 $top 110 [dict get $groups u] sky130A right]
+    # The decaps with the Miller capacitor beside them and the p devices
+    # over them left of the trunks, the resistors and n devices right of them
+    set lower [ml::group n -0.4 0 110 [dict get $groups d] sky130A right]
+    set top [expr {[lindex [dict get $lower bbox] 3] + 1.0}]
+    set left [ml::group p -0.4 $top 130 [dict get $groups p] sky130A right]
     set right [ml::group n [expr {[llength $slots] * 0.8 + 0.4}] 0 45 [dict get $groups n] sky130A left]
     set size [dict get $sizes cc]
-    set x [expr {[lindex [dict get $upper bbox] 0] - 1.5 - [dict get $size w] - 1.86}]
-    set miller [ml::capacitor -w [dict get $size w] -l [dict get $size l] -at [list $x $top]]
+    set x [expr {[lindex [dict get $lower bbox] 0] - 1.5 - [dict get $size w] - 1.86}]
+    set miller [ml::capacitor -w [dict get $size w] -l [dict get $size l] -at [list $x 0.6]]
 
     # The capacitor's plates come over in metal4 at heights that the metal4
     # of the groups right of the trunks leaves free: the bottom plate (vcs)
-    # from the generator's strip, the top plate (be) from under the body.
-    set terminals [concat [dict get $left terminals] [dict get $upper terminals] [dict get $right terminals]]
+    # from the generator's strip, the top plate (be) from over the body.
+    set terminals [concat [dict get $left terminals] [dict get $lower terminals] [dict get $right terminals]]
     set busy [lmap terminal [dict get $right terminals] {
         lassign $terminal net rect
         list [lsearch $slots $net] [expr {([lindex $rect 1] + [lindex $rect 3]) / 2.0}]
     }]
     lassign [dict get $miller bottom] bx0 by0 bx1 by1
     lassign [dict get $miller top] tx0 ty0 tx1 ty1
-    foreach net {vcs be} start [list [expr {$by1 - 0.6}] [expr {$by0 - 0.7}]] step {-0.05 -0.05} {
+    foreach net {vcs be} start [list [expr {$by1 - 0.6}] [expr {$by1 + 0.7}]] step {-0.05 0.05} {
         set slot [lsearch $slots $net]
         set y [ml::snap $start]
         while {[llength [lmap entry $busy {
@@ -102,13 +103,13 @@ ml::run [info script] fdc_bias {
             lappend terminals [list vcs [list $bx1 [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]] m4]
         } else {
             set stub [expr {$tx1 - 1.0}]
-            ml::rect m4 [list [expr {$stub - 0.2}] [expr {$y - 0.2}] [expr {$stub + 0.2}] $ty0]
+            ml::rect m4 [list [expr {$stub - 0.2}] $ty1 [expr {$stub + 0.2}] [expr {$y + 0.2}]]
             ml::rect m4 [list [expr {$stub - 0.2}] [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]]
             lappend terminals [list be [list $bx1 [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]] m4]
         }
     }
 
-    set column [ml::union [dict get $left bbox] [dict get $upper bbox] [dict get $miller bbox]]
+    set column [ml::union [dict get $left bbox] [dict get $lower bbox] [dict get $miller bbox]]
     set ml::outline [dict create left $column right [dict get $right bbox]]
 
     # trunks and ports

@@ -15,8 +15,8 @@ ml::run [info script] fdc_isrc_n {
         -delay_p [ml::size $sizes dlp] -delay_n [ml::size $sizes dln] \
         -gate_up [ml::size $sizes gpu] -gate_down [ml::size $sizes gpd] \
         -steer_up [ml::size $sizes spu] -steer_down [ml::size $sizes spd] \
-        -left 130 -right 45 -rise 0 \
-        -slots {vbp vbn vcn vcs {} {} {} {} {} {} {} {} {} vss vint vdd {} dn sn ps q st gn a b c}]
+        -left 130 -right 45 -rise -7.29 \
+        -slots {vbp vbn vcn vcs {} {} sn c q st gn a b vss vint vdd {} dn}]
 
     set ml::outline [dict get $source outline]
     set index 0

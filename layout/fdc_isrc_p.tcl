@@ -11,7 +11,7 @@ ml::run [info script] fdc_isrc_p {
         -switch [ml::fingers $sizes swp 5] \
         -clamp [ml::fingers $sizes clp 10] \
         -left 130 -right 45 -split 18 -rise 8.8 \
-        -slots {vbp vbn {} {} vcp vclp {} {} {} {} snp ns {} vss vint vdd up {} {} {} {} {} {} {} {} {}}]
+        -slots {vbp vbn {} {} vcp vclp {} {} {} {} snp ns {} vss vint vdd up {}}]
 
     set ml::outline [dict get $source outline]
     set index 0

@@ -166,16 +166,18 @@ proc ml::switched_source {args} {
     }
 
     # Devices with more local nets go first, next to the trunks, and of
-    # those the narrower first.  On tracks the widest go first instead, so
-    # that a device as wide as the group is not split over two shelves.
+    # those the narrower first.  On tracks the tallest go first instead,
+    # which keeps a device as wide as the group whole on one shelf and lets
+    # the short logic fill the shelves after it.
     dict for {group items} $right {
         set counted [lmap item $items {
             set size [lindex $item 1]
             list [llength [lmap net [lrange $item 3 4] {if {$net ni $inner} continue; set net}]] \
-                [mos_width [dict get $size l] [dict get $size nf]] $item
+                [mos_width [dict get $size l] [dict get $size nf]] $item \
+                [finger_width [dict get $size w] [dict get $size nf]]
         }]
         if {$switched} {
-            set counted [lsort -real -decreasing -index 1 $counted]
+            set counted [lsort -real -decreasing -index 3 $counted]
         } else {
             set counted [lsort -real -index 1 $counted]
             set counted [lsort -integer -decreasing -index 0 $counted]
