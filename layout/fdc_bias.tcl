@@ -6,23 +6,21 @@ ml::run [info script] fdc_bias {
     # and the I_p mirror and 10 um for n0, nf, ncbp, nsk and the I_n mirror,
     # so that every mirror ratio is a ratio of finger counts.
     # device: widest finger, gate, source, drain; resistor: -, its two ends
-    # The small devices go on the first shelves, so that the inner nets of
-    # fdc_bias stay in its lower part and their slots can carry the inner
-    # nets of fdc_isrc_n above it.
     set pmos {
-        mcbp 5   vcp  rcbp vcp
-        bld  4   bd   vdd  be
-        bld  4   bd   vdd  bd
-        bp   5   be   vdd  vcs
         p0   8.5 vbp  vdd  vbp
         pcb  8.5 vbp  vdd  vcn
         pcs  8.5 vbp  vdd  vcr
         psf  8.5 vbp  vdd  vclp
         ccp  10  vcp  vdd  vdd
         cclp 10  vclp vdd  vdd
+        mcbp 5   vcp  rcbp vcp
+        bld  4   bd   vdd  be
+        bld  4   bd   vdd  bd
+        bp   5   be   vdd  vcs
     }
-    # The resistors take the bottom shelves right of the trunks, and the
-    # native rides on the end of the shelf of small devices.
+    # The resistors and the small devices take the bottom shelves right of
+    # the trunks, which keeps their inner nets low (see the slots below),
+    # and the native rides on the end of the shelf of small devices.
     set nmos {
         rcb  -   rcb   vss  {}
         rcs  -   rcs   vss  {}
@@ -47,14 +45,17 @@ ml::run [info script] fdc_bias {
     }
 
     # Trunk slots are shared by the cells of fdc_frontend, which interlocks
-    # them on one line of trunks.  Nets the cells share keep one slot, and
-    # the inner nets of fdc_bias share slots only with those of fdc_isrc_p,
-    # which never comes level with it.  vint runs between vss and vdd, and
-    # the control nets up and dn take the slots after vdd, which the groups
-    # right of the trunks reach without passing vint; no group left of the
-    # trunks carries one of them in fdc_frontend.  The inner nets of
-    # fdc_isrc_n follow on slots of their own.
-    set slots {vbp ibias vcn vcs vcp vclp rcb rcs rcbp rclp vcr be bd vss {} vdd bt {}}
+    # them on one line of trunks.  Nets the cells share keep one slot.  The
+    # inner nets of fdc_bias share slots with those of fdc_isrc_p, which
+    # never comes level with it.  Those that end low in fdc_bias also share
+    # with the inner nets of fdc_isrc_n, whose trunks start above them; be,
+    # bd and rcbp reach the top shelf of the p devices and keep slots of
+    # their own.  fdc_frontend stops the build if two nets meet on a slot.
+    # vint runs between vss and vdd, and the control nets up and dn take the
+    # slots after vdd, which the groups right of the trunks reach without
+    # passing vint; no group left of the trunks carries one of them in
+    # fdc_frontend.
+    set slots {vbp ibias vcn vcs vcp vclp rcb rcs rclp vcr bt {} {} vss {} vdd be {} bd rcbp}
     set groups {}
     foreach {type devices} [list p $pmos n $nmos d $decaps] {
         set items {}

@@ -3,7 +3,8 @@ package require mystic_lattice
 
 ml::run [info script] fdc_isrc_n {
     # Trunk slots as in fdc_bias; rise sets the column right of the trunks
-    # level with its neighbours below in fdc_frontend.
+    # level with its neighbours below in fdc_frontend.  ps has no slot: MS
+    # and SW share a shelf, where its straps join between their columns.
     set source [ml::switched_source -polarity n \
         -mirror [ml::fingers $sizes m1 10] \
         -shield [ml::fingers $sizes m3 10] \
@@ -15,8 +16,8 @@ ml::run [info script] fdc_isrc_n {
         -delay_p [ml::size $sizes dlp] -delay_n [ml::size $sizes dln] \
         -gate_up [ml::size $sizes gpu] -gate_down [ml::size $sizes gpd] \
         -steer_up [ml::size $sizes spu] -steer_down [ml::size $sizes spd] \
-        -left 130 -right 45 -rise -7.29 \
-        -slots {vbp vbn vcn vcs {} {} sn c q st gn a b vss vint vdd {} dn}]
+        -left 130 -right 45 -rise -3.69 \
+        -slots {vbp vbn vcn vcs {} {} sn c q st gn a b vss vint vdd {} dn {} {}}]
 
     set ml::outline [dict get $source outline]
     set index 0
