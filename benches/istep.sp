@@ -3,11 +3,22 @@ Xdut vdd 0 ibias up dn vint fdc_frontend
 Vdd vdd 0 {vdd}
 Iref 0 ibias 5u
 Vint vint 0 {vdd*19/48}
-* dn high 5 to 30 ns, up high 55 to 80 ns, 100 ps edges
-Vdn dn 0 PULSE(0 {vdd} 5n 100p 100p 24.9n 200n)
-Vup up 0 PULSE(0 {vdd} 55n 100p 100p 24.9n 200n)
+
+* Three dn pulses at the 4 T_clk carry interval, each followed by a 12.5 ns up pulse, load the
+* bias lines as the loop does. The measured pulses follow: dn high 155 to 180 ns, up high 205 to
+* 230 ns, all edges 100 ps.
+Vdn dn 0 PWL(0 0 5n 0 5.1n {vdd} 30n {vdd} 30.1n 0 55n 0 55.1n {vdd} 80n {vdd} 80.1n 0
++ 105n 0 105.1n {vdd} 130n {vdd} 130.1n 0 155n 0 155.1n {vdd} 180n {vdd} 180.1n 0)
+Vup up 0 PWL(0 0 30n 0 30.1n {vdd} 42.5n {vdd} 42.6n 0 80n 0 80.1n {vdd} 92.5n {vdd} 92.6n 0
++ 130n 0 130.1n {vdd} 142.5n {vdd} 142.6n 0 205n 0 205.1n {vdd} 230n {vdd} 230.1n 0)
 
 .control
+* We cap the step at 25 ps and tighten the truncation error tolerance instead of running at 10 ps
+* throughout. settle_ns then stays within about 15 ps of a run at 2 ps, in half the time. Keep the
+* cap at 30 ps or less: at 40 ps, gear's phase error already moves a 1 Grad/s ring enough to shift
+* settle_ns by a whole lobe.
+option trtol=0.3
+
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
@@ -15,19 +26,19 @@ set supply = "$&supply_now"
 foreach lsb 19 24.25 29.5
   let level = $supply * $lsb / 48
   alter vint dc = $&level
-  tran 10p 105n
+  tran 25p 255n
   let iv = i(vint) * 1e6
 
-  * current at the end of each 25 ns window, taken as its final value
-  meas tran base avg iv from=3n to=5n
-  meas tran fin1 avg iv from=28n to=30n
-  meas tran fin2 avg iv from=53n to=55n
-  meas tran fin3 avg iv from=78n to=80n
-  meas tran fin4 avg iv from=103n to=105n
+  * final values: the end of each 25 ns window
+  meas tran base avg iv from=152n to=155n
+  meas tran fin1 avg iv from=178n to=180n
+  meas tran fin2 avg iv from=203n to=205n
+  meas tran fin3 avg iv from=228n to=230n
+  meas tran fin4 avg iv from=253n to=255n
 
-  * edges: 50 % points of the control pulses
-  set edges = ( 5.05n 30.05n 55.05n 80.05n )
-  set ends = ( 30n 55n 80n 105n )
+  * edges: 50 % points of the measured control steps
+  set edges = ( 155.05n 180.05n 205.05n 230.05n )
+  set ends = ( 180n 205n 230n 255n )
   let before = vector(4)
   let after = vector(4)
   let before[0] = base

@@ -110,6 +110,29 @@ def test_overshoot_lands_on_the_right_side_of_the_limit(bench, percent):
     assert all((value > OVERSHOOT_LIMIT_PCT) == (percent > OVERSHOOT_LIMIT_PCT) for value in overshoot)
 
 
+# preamble
+PREAMBLE_DN_PULSES = 3
+SAG_PER_PULSE = 0.25
+
+
+def test_preamble_sags_the_bias_line_before_the_measured_edges(bench):
+    tau_n, tau_p = 1.0, 0.65
+    params = {"delay": f"{DELAY_NS}n", "tau_n": f"{tau_n}n", "tau_p": f"{tau_p}n", "sag_per_pulse": SAG_PER_PULSE}
+    settle = by_edge(bench("istep", "sag_dut.spice", params=params)["settle_ns"])
+
+    # the up edges see the sag of the preamble's dn pulses and of the measured one
+    sagged = first_order_settle(tau_p * (1 + (PREAMBLE_DN_PULSES + 1) * SAG_PER_PULSE))
+    for edge in ("p_on", "p_off"):
+        assert settle[edge] == pytest.approx([sagged] * 3, rel=0.01), edge
+
+    # without the preamble they would meet the limit
+    alone = first_order_settle(tau_p * (1 + SAG_PER_PULSE))
+    assert alone < LIMIT_NS < min(settle["p_on"] + settle["p_off"])
+
+    for edge in ("n_on", "n_off"):
+        assert settle[edge] == pytest.approx([first_order_settle(tau_n)] * 3, rel=0.01), edge
+
+
 # inputs that must fail
 def test_bench_without_fdc_frontend_fails(bench):
     with pytest.raises(BenchFailure, match="unknown subckt"):
