@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 # figures and how many values each bench prints
 FIGURES = {
     "istep": {"settle_ns": 12, "overshoot_pct": 12},
-    "compliance": {"in_ua": 5, "ibias_headroom_v": 5, "ip_ua": 5, "off_ua": 5},
+    "compliance": {"in_ua": 5, "ibias_headroom_v": 5, "clamp_n_ua": 5, "ip_ua": 5, "clamp_p_ua": 5, "off_ua": 5},
 }
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -26,11 +26,13 @@ class BenchFailure(Exception):
     pass
 
 
-def compose(bench, stand_in, vdd=1.2, params=None):
+def compose(bench, stand_ins, vdd=1.2, params=None):
+    if isinstance(stand_ins, str):
+        stand_ins = [stand_ins]
     deck = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)[1]
-    lines = [f"* {bench} on {stand_in}", f".param vdd={vdd}", ".temp 27"]
+    lines = [f"* {bench} on {' '.join(stand_ins)}", f".param vdd={vdd}", ".temp 27"]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
-    lines.append((CASES / stand_in).read_text())
+    lines += [(CASES / name).read_text() for name in stand_ins]
     return "\n".join(lines) + "\n" + deck
 
 
@@ -59,11 +61,11 @@ def read_figures(stdout, stderr="", returncode=0, expected=None):
     return figures
 
 
-def run_bench(bench, stand_in, folder, vdd=1.2, params=None):
+def run_bench(bench, stand_ins, folder, vdd=1.2, params=None):
     folder = Path(folder) / bench
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / "deck.sp").write_text(compose(bench, stand_in, vdd, params))
+    (folder / "deck.sp").write_text(compose(bench, stand_ins, vdd, params))
 
     # Keep stdout and stderr apart: merged through one pipe, a message can land inside a printed number.
     done = subprocess.run(

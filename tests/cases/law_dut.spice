@@ -7,4 +7,12 @@ Bp vdd vint i = ({source_current} + {source_slope} * (v(vint, vss) - {law_centre
 
 Rleak vint leak_node {leak_resistance}
 Vleak leak_node vss {leak_target}
+
+* I_p switching node, as the schematic names it (xp.snp)
+Xp vdd vss up vint law_isrc_p
+.ends
+
+* switching node at vint while up is low, snp_rise above it while up is high
+.subckt law_isrc_p vdd vss up vint
+Bsnp snp vss v = v(vint, vss) + {snp_rise} * v(up, vss) / v(vdd, vss)
 .ends
