@@ -30,39 +30,103 @@ proc figure {rows name} {
     error "no figure '$name'"
 }
 
-# fixture corner
+# fixture corners
 #
-# Every kind behaves as one round device: thermal voltage 25 mV, slope factor 1.5, body slope
-# 0.1. NMOS: threshold 0.4 V, 1.25 uA per square; PMOS: 0.45 V, 5/17 uA per square, so both
-# units sit at inversion coefficient 4; native: 0.05 V, 1 uA per square. The rows are what a
-# diode measurement of such a device would read, at W = L and inversion coefficient 4.
+# Every kind behaves as one round device: slope factor 1.5, body slope 0.1. At -40 C (thermal
+# voltage 25 mV) NMOS has a threshold of 0.4 V at 1.25 uA per square and PMOS 0.45 V at 5/17 uA
+# per square, so both units sit at inversion coefficient 4; native: 0.05 V, 1 uA per square.
+# The hot corner has a thermal voltage of 30 mV and thresholds 50 mV lower. The rows are what a
+# diode measurement of such a device would read, at W = L and inversion coefficient 4. Drain rows
+# give back 20 mV (NMOS, 25 mV hot) and 50 mV (PMOS) of gate voltage per volt of drain.
 
-proc measured_row {l n vt0 ispec body} {
-    set ut 0.025
+proc measured_row {l n vt0 ispec body {ut 0.025}} {
     set ic 4.0
     set gm_id [expr {2.0 / ($n * $ut * (1.0 + sqrt(1.0 + 4.0 * $ic)))}]
     set vgs [expr {$vt0 + 2.0 * $n * $ut * log(exp(sqrt($ic)) - 1.0)}]
     return [list $l $l [expr {$ic * $ispec}] $vgs $gm_id [expr {1.0 / ($n * $ut)}] [expr {$vgs + 0.4 * $body}]]
 }
 
-proc fixture_kind {n vt0 ispec body lengths} {
-    lmap l $lengths {measured_row $l $n $vt0 $ispec $body}
+proc fixture_kind {n vt0 ispec body lengths {ut 0.025}} {
+    lmap l $lengths {measured_row $l $n $vt0 $ispec $body $ut}
 }
 
-set fixture [dict create \
-    vdd 1.08 \
-    temp [expr {0.025 / 8.617333e-5 - 273.15}] \
-    nfet_01v8_lvt [fixture_kind 1.5 0.4 1.25e-6 0.1 {0.15 20}] \
-    pfet_01v8_lvt [fixture_kind 1.5 0.45 [expr {5e-6 / 17}] 0.1 {0.35 20}] \
-    nfet_03v3_nvt [fixture_kind 1.5 0.05 1e-6 0.1 {0.5 0.8}]]
+proc drain_rows {slope lengths} {
+    lmap l $lengths {list $l 1 1e-6 0.2 0.5 0.6 [expr {0.5 - 0.4 * $slope}]}
+}
+
+proc fixture_corner {ut shift slope_n} {
+    dict create \
+        vdd 1.08 \
+        temp [expr {$ut / 8.617333e-5 - 273.15}] \
+        nfet_01v8_lvt [fixture_kind 1.5 [expr {0.4 - $shift}] 1.25e-6 0.1 {0.15 20} $ut] \
+        pfet_01v8_lvt [fixture_kind 1.5 [expr {0.45 - $shift}] [expr {5e-6 / 17}] 0.1 {0.35 20} $ut] \
+        nfet_03v3_nvt [fixture_kind 1.5 0.05 1e-6 0.1 {0.5 0.8} $ut] \
+        drain [dict create nfet_01v8_lvt [drain_rows $slope_n {0.15 20}] pfet_01v8_lvt [drain_rows 0.05 {0.35 20}]]
+}
+
+set fixture [fixture_corner 0.025 0 0.02]
+set fixture_hot [fixture_corner 0.030 0.05 0.025]
 set fixture_kit {
     cox_ff_um2 8.3
     cgd_ff_um {nfet_01v8_lvt 0.25 pfet_01v8_lvt 0.25}
     avt_mv_um {nfet_01v8_lvt 5.456 pfet_01v8_lvt 10.89}
     res_xhigh_ohm_sq 2000
 }
-set sizes [sizing::sizes $design]
-set rows [sizing::figures $sizes $design $fixture $fixture_kit]
+
+# The fixture design and its instance counts are held here, so that the hand figures below stay
+# put while sizing/design.tcl is tuned.
+set fixture_design {
+    ibias_ua        5
+    in_units        4
+    ip_units        2
+    unit_n          {w 20 l 20}
+    unit_p          {w 85 l 20}
+    branch_share    0.5
+    steer_n_ratio   1.25
+    steer_p_ratio   1.5
+    steer_l         4
+    shield_n        {w 80 l 4}
+    cascode_n       {w 10 l 0.5}
+    cascode_p       {w 40 l 0.5}
+    offset_shield   11
+    offset_n        17.5
+    offset_p        16.5
+    clamp_ratio_p   1.5
+    switch_n        {w 4 l 0.35}
+    switch_p        {w 10 l 0.35}
+    clamp_n         {w 10 l 0.5}
+    clamp_p         {w 1 l 0.8}
+    decap           {w 10 l 20}
+    decap_buffer    {w 10 l 20}
+    gate_up_n       {w 2 l 0.35}
+    gate_down_n     {w 1 l 0.15}
+    steer_up_n      {w 2 l 0.35}
+    steer_down_n    {w 0.42 l 0.15}
+    inverter        {n {w 0.42 l 0.15} p {w 1 l 0.35}}
+    delay           {n {w 0.42 l 1} p {w 1 l 1}}
+    buffer_tail     {w 4 l 20}
+    buffer_pair     {w 1 l 2}
+    buffer_load     {w 8 l 1}
+    buffer_pass     {w 20 l 0.5}
+    buffer_sink     {w 12 l 20}
+    buffer_miller   {w 12 l 12}
+}
+set fixture_counts {
+    n0 1 nf 1 p0 1 pcb 1 mcb 1 rcb 1 pcs 1 mcs 1 rcs 1 bt 1 bin 2 bld 2 bp 1 bs 1 cc 1 rcbp 1 mcbp 1
+    ncbp 1 rclp 1 nsk 1 ncrp 1 psf 1 ccn 1 ccs 1 ccr 1 ccp 1 cclp 1 m1 1 m3 1 m2 1 ms 1 sw 1 cl 1
+    ivp 1 ivn 1 dlp 2 dln 2 gpu 2 gpd 2 spu 2 spd 2
+}
+set sizes [sizing::sizes $fixture_design]
+set rows [sizing::figures $sizes $fixture_design $fixture $fixture_hot $fixture_kit $fixture_counts]
+set cold [sizing::bias $sizes $fixture_design $fixture $fixture_kit]
+set hot [sizing::bias $sizes $fixture_design $fixture_hot $fixture_kit]
+
+# Status of a row rebuilt with its value one displayed digit either side of its own limit.
+proc past {row direction} {
+    set scale [dict get {V 1.0 mV 1e3 % 100.0 ns 1e9 pF 1e12 mS 1e3 uA 1e6 um2 1.0} [dict get $row unit]]
+    set value [expr {[dict get $row limit] + $direction * 0.001 / $scale}]
+    dict get [sizing::row [dict get $row name] $value [dict get $row limit] [dict get $row unit] [dict get $row sense]] status
+}
 
 # device limits
 
@@ -107,12 +171,12 @@ test device-unknown-kind {} -body {
 # bad input
 
 test design-missing-key {} -body {
-    refused {sizing: design choice 'steer_l' is missing} sizing::sizes [dict remove $design steer_l]
+    refused {sizing: design choice 'steer_l' is missing} sizing::sizes [dict remove $fixture_design steer_l]
 } -result refused
 
 test design-garbled-value {} -body {
     refused {sizing: unit_n width is not a number: 'twenty'} \
-        sizing::sizes [dict replace $design unit_n {w twenty l 20}]
+        sizing::sizes [dict replace $fixture_design unit_n {w twenty l 20}]
 } -result refused
 
 test template-unknown-device {} -setup {
@@ -170,15 +234,40 @@ test overdrive-floor {} -body {
 
 test headroom-in-stack {} -body {
     # available: window bottom 1.08 * 19/48 = 0.4275 V
-    # Vdsat = n Ut (1 + sqrt(1 + 4 IC)): M1 at IC 4 is 0.0375 * 5.12311 = 0.19212 V,
-    # M2 20/0.5 at 20 uA is at IC 0.4, 0.0375 * 2.61245 = 0.09797 V; needed 0.29008 V
+    # Vdsat = n Ut (1 + sqrt(1 + 4 IC)): M1 80/20 at IC 4 is 0.0375 * 5.12311 = 0.19212 V,
+    # M3 80/4 and M2 10/0.5 at 20 uA are at IC 0.8, 0.0375 * 3.04939 = 0.11435 V each; needed 0.42082 V
     set row [figure $rows "headroom I_n stack"]
-    list [near [dict get $row value] 0.4275] [near [dict get $row limit] 0.29008] [dict get $row status]
+    list [near [dict get $row value] 0.4275] [near [dict get $row limit] 0.42082] [dict get $row status]
 } -result {near near ok}
+
+test headroom-m3 {} -body {
+    # mid: MCB 10/4 runs at M3's density, so mid sits at the RCB drop, 2.5 uA * 2000 * 11/0.35 = 0.15714 V
+    # on-level at the bottom: (vcs - 1.02 * 0.42766 + 0.02 * 0.4275) / 1.12 = 0.24553 V (see clamp-level)
+    # available 0.08839 V against M3's 0.11435 V
+    set row [figure $rows "headroom M3"]
+    list [near [dict get $row value] 0.08839] [near [dict get $row limit] 0.11435] [dict get $row status]
+} -result {near near short}
+
+test headroom-buffer {} -body {
+    # BIN 1/2 at 0.5 uA: IC 0.8, Vgs 0.42766 V; BT 4/20 at 1 uA: IC 4, Vdsat 0.19212 V
+    # pair row: vcs 0.70266 V against 0.42766 + 1.1 * 0.19212 = 0.63899 V
+    # pass row: vdd - vcs = 0.37734 V against BP 20/0.5 at 3 uA (IC 0.255, 0.0375 * 2.42128 = 0.09080 V)
+    set pair [figure $rows "headroom BIN + BT"]
+    set pass [figure $rows "headroom BP"]
+    list [near [dict get $pair value] 0.70266] [near [dict get $pair limit] 0.63899] \
+        [near [dict get $pass value] 0.37734] [near [dict get $pass limit] 0.09080]
+} -result {near near near near}
 
 test headroom-short {} -body {
     list [dict get [sizing::row a 0.30 0.30 V room] status] [dict get [sizing::row b 0.29 0.30 V room] status]
 } -result {ok short}
+
+test headroom-new-devices-past {} -body {
+    lmap name {"headroom M1 under M3" "headroom M3" "headroom MS + SW + CL" "headroom GPU on vcs"
+               "headroom BIN + BT" "headroom BLD + BIN" "headroom BP gate + BIN" "headroom BP" "headroom BS"} {
+        list [past [figure $rows $name] -1] [past [figure $rows $name] 1]
+    }
+} -result [lrepeat 9 {short ok}]
 
 test tightest-either-order {} -body {
     set wide [sizing::row wide 1.0 0.5 V room]
@@ -187,6 +276,13 @@ test tightest-either-order {} -body {
     list [dict get [sizing::tightest [list $wide $tight $budget]] name] \
         [dict get [sizing::tightest [list $budget $tight $wide]] name]
 } -result {tight tight}
+
+test least-and-greatest-either-order {} -body {
+    set low {where a margin -0.2}
+    set high {where b margin 0.3}
+    list [dict get [sizing::least [list $low $high] margin] where] [dict get [sizing::least [list $high $low] margin] where] \
+        [dict get [sizing::greatest [list $low $high] margin] where] [dict get [sizing::greatest [list $high $low] margin] where]
+} -result {a a b b}
 
 # mismatch
 
@@ -205,15 +301,17 @@ test sigma-over-limit {} -body {
     list [dict get [sizing::row a 0.005 0.005 % ceiling] status] [dict get [sizing::row b 0.00501 0.005 % ceiling] status]
 } -result {ok over}
 
-# clamp level
+# clamp level and gap
 
 test clamp-level {} -body {
-    # vcln: NCR 0.5/0.8 at 2.5 uA, IC 4, Vgs = 0.05 + 0.075 * ln(e^2 - 1) = 0.18909 V,
-    # on RCL 1.653 * 14.7 um = 24.3 um on the grid, 2000 ohm * 24.3 / 0.35 = 138.86 kohm at 2.5 uA (0.34714 V): 0.18909 + 0.34714 * 1.1 = 0.57095 V
-    # CL 4/0.8 at 20 uA, IC 4: Vgs = 0.18909 V
-    # source follower with body slope 0.1: (0.57095 - 0.18909) / 1.1 = 0.34714 V, under 0.4275 V
+    # vcs: MCS 1.25/0.5 at 2.5 uA, IC 0.8, Vgs = 0.4 + 0.075 * ln(e^0.89443 - 1) = 0.42766 V,
+    # on RCS 2000 * 17.5/0.35 = 100 kohm (0.25 V): 0.42766 + 0.25 * 1.1 = 0.70266 V
+    # q: MS 85/4 at 25 uA leaves vdd - 0.19212 = 0.88788 V, SW 4/0.35 drops 20 uA over
+    # 1.5686e-4 * 11.429 * (0.88788 - 0.45 - 0.1 * 0.19212) = 0.02665 V, so q = 0.86124 V
+    # CL 10/0.5 at 20 uA, IC 0.8, Vgs 0.42766 V, drain slope 0.02:
+    # (0.70266 - 1.02 * 0.42766 + 0.02 * 0.86124) / 1.12 = 0.25328 V, under 0.4275 V
     set row [figure $rows "I_n clamp level"]
-    list [near [dict get $row value] 0.34714] [near [dict get $row limit] 0.4275] [dict get $row status]
+    list [near [dict get $row value] 0.25328] [near [dict get $row limit] 0.4275] [dict get $row status]
 } -result {near near ok}
 
 test clamp-level-p {} -body {
@@ -224,15 +322,32 @@ test clamp-level-p {} -body {
     list [near [dict get $row value] 0.72643] [near [dict get $row limit] 0.66375] [dict get $row status]
 } -result {near near ok}
 
+test clamp-gap-and-sigma {} -body {
+    # -40 C: on-level at the bottom (0.70266 - 0.43621 + 0.02 * 0.4275) / 1.12 = 0.24553 V, gap 7.7453 mV
+    # sigma: 5.456 mV um * sqrt(1/5 + 1/5) / 1.1 = 3.1370 mV
+    list [near [sizing::gap $cold 0.4275] 0.0077453] [near [sizing::gap_sigma $cold $sizes $fixture_kit] 0.0031370]
+} -result {near near}
+
+test clamp-gap-row {} -body {
+    # at the window top the gap is 0.02 * (0.86124 - 0.66375) / 1.12 = 3.5265 mV at -40 C and, with q at
+    # 0.81178 V and slope 0.025, 0.025 * (0.81178 - 0.66375) / 1.125 = 3.2897 mV at 85 C, the least
+    # margin against 3 * 3.1370 = 9.4109 mV
+    set row [figure $rows "clamp gap over 3 sigma, 85 C, vint at top"]
+    list [near [dict get $row value] 0.0032897] [near [dict get $row limit] 0.0094109] [dict get $row status] \
+        [past $row -1] [past $row 1]
+} -result {near near short short ok}
+
 # kick
 
 test kick-of-in {} -body {
-    # on level: MCB 0.42/0.5 at 2.5 uA, IC 2.381, Vgs = 0.4 + 0.075 * ln(e^1.54303 - 1) = 0.49769 V,
-    # vcn = 0.49769 + 2.5 uA * 84 kohm * 1.1 = 0.72869 V; M2 at IC 0.4 has Vgs 0.39060 V,
-    # so (0.72869 - 0.39060) / 1.1 = 0.30735 V; swing 0.34714 - 0.30735 = 0.03979 V
-    # vbn gates N0, NF, NSK, NCBP, M1, MSP: 400 + 400 + 400 + 200 + 1600 + 48 um^2 at 8.3 fF/um^2 = 25298.4 fF
-    # 10.4104 * (0.25 * 80 fF) * 0.03979 / 25298.4 = 0.032748 %
-    near [dict get [figure $rows "kick of I_n onto vbn"] value] 0.00032748
+    # swing: M2 alone at 20 uA has Vgs 0.42766 V, shared with CL at 10 uA (IC 0.4) 0.39060 V,
+    # (0.42766 - 0.39060) / 1.1 + 7.7453 mV / 2 = 37.559 mV
+    # M3 at the bottom: gm = 17.4898 * 20 uA = 349.80 uS, Vds 0.24553 - 0.15714 = 0.08839 V,
+    # edge: u = 1.44596 * e^(-0.08839/0.05) = 0.24678, 25 uA * ln(1.24678) * 0.24678 / (1.24678 * 0.025) = 43.67 uS
+    # gds = 349.80 * 0.02 + 43.67 = 50.67 uS; mid moves 37.559 mV * 50.67 / (1.1 * 349.80) = 4.946 mV
+    # vbn gates N0, NF, NSK, NCBP, M1, MSP, BT, BS: 3368 um^2 at 8.3 fF/um^2 = 27954 fF
+    # 10.4104 * (0.25 * 80 fF) * 4.946 mV / 27954 fF = 0.0036837 %
+    near [dict get [figure $rows "kick of I_n onto vbn"] value] 3.6837e-5
 } -result near
 
 test kick-equation {} -body {
@@ -240,12 +355,228 @@ test kick-equation {} -body {
     near [sizing::kick 11.3 20 0.31 21978.4] 0.0031877
 } -result near
 
-# the project's own corner
+# settling at 85 C
+
+test node-time-equation {} -body {
+    # x0 = 30/40 = 0.75, (e^0.75 - 1) / 0.010101 = 110.61, 0.2 ns * ln(110.61) = 0.94121 ns
+    near [sizing::node_time 0.2e-9 0.030 0.040 0.01] 0.94121e-9
+} -result near
+
+test node-time-inside-band {} -body {
+    # e^(0.0004/0.04) - 1 = 0.01005 is already inside 0.010101
+    sizing::node_time 0.2e-9 0.0004 0.040 0.01
+} -result 0.0
+
+test largest-node-capacitance {} -body {
+    # 1 ns * 20 uA / (40 mV * ln(110.61)) = 0.10625 pF, and a node of that size takes exactly 1 ns
+    set capacitance [sizing::largest_node_capacitance 1e-9 20e-6 0.030 0.040 0.01]
+    list [near $capacitance 0.10625e-12] [near [sizing::node_time [expr {$capacitance * 0.040 / 20e-6}] 0.030 0.040 0.01] 1e-9]
+} -result {near near}
+
+test largest-swing {} -body {
+    # 40 mV * ln(1 + 0.010101 * e^(1/0.2)) = 40 mV * ln(2.49914) = 36.638 mV
+    set swing [sizing::largest_swing 1e-9 0.2e-9 0.040 0.01]
+    list [near $swing 0.036638] [near [sizing::node_time 0.2e-9 $swing 0.040 0.01] 1e-9]
+} -result {near near}
+
+test largest-past-limit {} -body {
+    # no time left: nothing fits
+    list [sizing::largest_node_capacitance -1e-9 20e-6 0.030 0.040 0.01] [sizing::largest_swing 0 0.2e-9 0.040 0.01]
+} -result {0.0 0.0}
+
+test tail-equation {} -body {
+    # 5 ns * ln(0.04 / 0.01) = 6.9315 ns; an error already inside the band leaves no tail
+    list [near [sizing::tail_time 5e-9 0.04 0.01] 6.9315e-9] [sizing::tail_time 5e-9 0.009 0.01]
+} -result {near 0.0}
+
+test settling-at-85 {} -body {
+    # edge: a falls in 0.06788 ns, then b, c and st take 0.83175 ns (see sequencing-point): 0.89963 ns
+    # node: M2 at IC 0.8 and Ut 30 mV has gm/Id 14.5749, slope 1 / (14.5749 * 1.1) = 62.374 mV
+    # C_sn: M2 27.667 + 2.5, CL 41.5 + 5, M3's drain at 0.08829 V (q_f 0.52470, q_r 0.07635, so
+    # 1770.67 * (1 - (0.52470 / 0.60105)^2) + 20 = 441.27) fF, 517.94 fF in all
+    # tau = 517.94 fF * 62.374 mV / 20 uA = 1.6153 ns; swing 44.693 mV, x0 = 0.71653,
+    # node 1.6153 ns * ln(1.04735 / 0.010101) = 7.4972 ns
+    # tail: dip 46.5 fF * 0.65819 V / 1665 fF = 18.382 mV, sn moves 44.693 + 18.382 / 1.1 = 61.404 mV;
+    # M3: gm 291.50 uS, edge 59.54 uS, gds 291.50 * 0.025 + 59.54 = 66.83 uS, error 0.20517;
+    # C_mid: M3 1770.67 + 20, M1's drain at 0.15714 V (q_f 1.56155, q_r 0.12938) 1322.97, 3113.64 fF
+    # over 320.65 uS is 9.7105 ns, tail 9.7105 ns * ln(20.517) = 29.338 ns; total 37.735 ns
+    set swing [sizing::overlap_swing $hot $sizes [sizing::gap $hot [dict get $hot bottom]]]
+    set settle [sizing::settling $hot $sizes $fixture_kit $swing]
+    set row [figure $rows "settling of I_n at 85 C"]
+    list [near $swing 0.044693] [near [dict get $settle edge] 0.89963e-9] [near [dict get $settle capacitance] 517.94e-15] \
+        [near [dict get $settle node] 7.4972e-9] [near [dict get $settle tail] 29.338e-9] [near [dict get $row value] 37.735e-9] \
+        [dict get $row status]
+} -result {near near near near near near over}
+
+test settling-past-limit {} -body {
+    lmap name {"settling of I_n at 85 C" "C_sn at 85 C" "swing of sn at gap + 3 sigma"} {
+        list [past [figure $rows $name] -1] [past [figure $rows $name] 1]
+    }
+} -result [lrepeat 3 {ok over}]
+
+test settling-budget-limit {} -setup {
+    set saved $sizing::limits
+} -body {
+    # The same figures against a budget just over and just under their own total.
+    set total [dict get [figure $rows "settling of I_n at 85 C"] value]
+    set status {}
+    foreach factor {1.001 0.999} {
+        dict set sizing::limits settle_s [expr {$total * $factor}]
+        lappend status [dict get [figure [sizing::figures $sizes $fixture_design $fixture $fixture_hot $fixture_kit $fixture_counts] \
+            "settling of I_n at 85 C"] status]
+    }
+    set status
+} -cleanup {
+    set sizing::limits $saved
+} -result {ok over}
+
+test settling-limits-with-room {} -setup {
+    set saved $sizing::limits
+} -body {
+    # With 50 ns to spend, the C_sn and swing limits leave exactly the rest for the node:
+    # 50 - 0.89963 - 29.338 = 19.762 ns, and the 517.94 fF node then fits
+    dict set sizing::limits settle_s 50e-9
+    set figures [sizing::figures $sizes $fixture_design $fixture $fixture_hot $fixture_kit $fixture_counts]
+    set capacitance [dict get [figure $figures "C_sn at 85 C"] limit]
+    set swing [dict get [figure $figures "swing of sn at gap + 3 sigma"] limit]
+    list [near [sizing::node_time [expr {$capacitance * 0.062374 / 20e-6}] 0.044693 0.062374 0.01] 19.762e-9] \
+        [near [sizing::node_time 1.6153e-9 $swing 0.062374 0.01] 19.762e-9] \
+        [dict get [figure $figures "C_sn at 85 C"] status]
+} -cleanup {
+    set sizing::limits $saved
+} -result {near near ok}
+
+test swing-of-gap-spread {} -body {
+    # 44.693 mV at the nominal gap, and CL takes half of the 3 sigma (9.4109 mV): 49.399 mV
+    set row [figure $rows "swing of sn at gap + 3 sigma"]
+    list [near [dict get $row value] 0.049399] [dict get $row limit]
+} -result {near 0.0}
+
+# sequencing
+
+test sequencing-point {} -body {
+    # 85 C: b rises through DLP 1/1 (16.792 uA at 1.08 V) with 12.851 fF, 0.41327 ns;
+    # c falls through DLN 0.42/1 (34.542 uA) with 16.453 fF, 0.25719 ns;
+    # st rises through SPA and SPC in series (95.957 uA / 2) with 14.33 fF, 0.16129 ns: 0.83175 ns
+    # gn: a falls in 0.06788 ns, and GPU at 0.65819 - 0.1 * 0.42181 V gives 10.394 uA for
+    # 47.75 fF * 0.65819 V: 3.0236 ns, 3.0915 ns in all
+    set timing [sizing::switching $hot $sizes $fixture_kit]
+    list [near [dict get $timing on_delay] 0.83175e-9] [near [dict get $timing gate_edge] 3.0915e-9]
+} -result {near near}
+
+test sequencing-rows {} -body {
+    # turn-on margins are -1.7233 ns at -40 C and -2.2597 ns at 85 C; turn-off margins 0.32044 ns and 0.39427 ns
+    set on [figure $rows "sequencing delay at turn-on, 85 C"]
+    set off [figure $rows "sequencing delay at turn-off, -40 C"]
+    list [dict get $on status] [past $on -1] [past $on 1] [near [dict get $off value] 0.63786e-9] \
+        [near [dict get $off limit] 0.31742e-9] [past $off -1] [past $off 1]
+} -result {short short ok near near short ok}
+
+# vcs buffer
+
+test buffer-conductance {} -body {
+    # 85 C: BIN gm 14.5749 * 0.5 uA = 7.2874 uS, BLD 8/1 at 0.5 uA (IC 0.2125) gm 9.4156 uS
+    # be = 1.08 - 0.36219 = 0.71781 V, pair source (0.65819 - 0.38) / 1.1 = 0.25290 V, both far from the edge
+    # gain 7.2874 / (7.2874 * 0.025 + 9.4156 * 0.05 + 0.0002) = 11.158;
+    # BP 20/0.5 at 3 uA: gm 55.068 uS, so 0.61443 mS
+    near [sizing::buffer_conductance $hot $sizes] 0.61443e-3
+} -result near
+
+test buffer-rows {} -body {
+    # sag at 85 C: 46.5 fF * 0.65819 V / 50 ns = 0.61212 uA over 0.61443 mS = 0.99623 mV;
+    # -40 C has 0.78108 mS and 0.83663 mV
+    set conductance [figure $rows "output conductance of vcs, 85 C"]
+    set sag [figure $rows "sag of vcs at 50 ns, 85 C"]
+    list [near [dict get $sag value] 0.99623e-3] [dict get $conductance status] [dict get $sag status] \
+        [past $conductance -1] [past $conductance 1] [past $sag -1] [past $sag 1]
+} -result {near ok ok short ok ok over}
+
+# supply and area
+
+test supply-added {} -body {
+    # BT 1 uA, BS 3 uA, PCS 2.5 uA, less the removed PCL 2.5 uA
+    set row [figure $rows "supply current added"]
+    list [near [dict get $row value] 4e-6] [past $row -1] [past $row 1]
+} -result {near ok over}
+
+test area-added {} -body {
+    # added: PCS 850, MCS 0.625, RCS 6.125, BT 80, BIN 2 * 2, BLD 2 * 8, BP 10, BS 240, CC 144,
+    # CCS 200, CCR 200, MCB 40, RCB 3.85, M3 320, M2 5, CL 5 and the logic 6.479, 2131.079 um^2
+    # removed: PCL 850, NCR 0.4, RCL 8.505, CCL 200, CL 3.2, M2 10, MCB 0.21, RCB 5.145, 1077.46 um^2
+    set row [figure $rows "area added"]
+    list [near [dict get $row value] 1053.619] [past $row -1] [past $row 1]
+} -result {near ok over}
+
+test area-unchanged {} -body {
+    sizing::area_change {ma {kind nfet_01v8_lvt w 2.0 l 1.0}} {ma 2} {ma {kind nfet_01v8_lvt w 2 l 1 count 2}}
+} -result 0.0
+
+test area-counts-instances {} -body {
+    # two instances of a 2/1 device grow to three
+    sizing::area_change {ma {kind nfet_01v8_lvt w 2 l 1}} {ma 3} {ma {kind nfet_01v8_lvt w 2 l 1 count 2}}
+} -result 2.0
+
+test instances-of-templates {} -setup {
+    set template [makeFile "XA a b c d sky130_fd_pr__nfet_01v8_lvt w=@ma.w@ l=@ma.l@\nXB a b c d sky130_fd_pr__nfet_01v8_lvt w=@ma.w@ l=@ma.l@\nXR a b c sky130_fd_pr__res_xhigh_po_0p35 l=@rb.l@" counted.spice.in]
+} -body {
+    sizing::instances [list $template]
+} -cleanup {
+    removeFile counted.spice.in
+} -result {ma 2 rb 1}
+
+# refused inputs
+
+test drain-row-garbled {} -body {
+    refused {sizing: nfet_01v8_lvt drain vgs_high is not a number: 'low'} \
+        sizing::drain_slope [dict replace $fixture drain {nfet_01v8_lvt {{0.5 10 2e-5 0.2 0.64 0.6 low}}}] nfet_01v8_lvt 0.5
+} -result refused
+
+test drain-row-short {} -body {
+    refused {sizing: nfet_01v8_lvt drain row '0.5 10 2e-5 0.2 0.64' needs seven numbers} \
+        sizing::drain_slope [dict replace $fixture drain {nfet_01v8_lvt {{0.5 10 2e-5 0.2 0.64}}}] nfet_01v8_lvt 0.5
+} -result refused
+
+test drain-row-reversed {} -body {
+    refused {sizing: nfet_01v8_lvt drain row at L 0.5 has its drain voltages out of order} \
+        sizing::drain_slope [dict replace $fixture drain {nfet_01v8_lvt {{0.5 10 2e-5 0.6 0.63 0.2 0.64}}}] nfet_01v8_lvt 0.5
+} -result refused
+
+test drain-rows-missing {} -body {
+    refused {sizing: corner has no 'drain'} \
+        sizing::figures $sizes $fixture_design $fixture [dict remove $fixture_hot drain] $fixture_kit $fixture_counts
+} -result refused
+
+test drain-kind-unknown {} -body {
+    refused {sizing: corner drain has no 'nokit'} sizing::drain_slope $fixture nokit 0.5
+} -result refused
+
+test drain-length-outside {} -body {
+    refused {sizing: pfet_01v8_lvt length 0.3 um is outside the drain rows' 0.35 to 20 um} \
+        sizing::drain_slope $fixture pfet_01v8_lvt 0.3
+} -result refused
+
+test hot-corner-missing-vdd {} -body {
+    refused {sizing: corner has no 'vdd'} \
+        sizing::figures $sizes $fixture_design $fixture [dict remove $fixture_hot vdd] $fixture_kit $fixture_counts
+} -result refused
+
+test counts-unknown-device {} -body {
+    refused {sizing: sizes has no 'mx'} sizing::area_change $sizes {mx 1} {}
+} -result refused
+
+test kit-unknown {} -body {
+    refused {sizing: unknown device kind 'nokit'} sizing::device nokit 1 1
+} -result refused
+
+# the project's own corners
+
+set live_sizes [sizing::sizes $design]
+set live_counts [sizing::instances [list [file join $root sch fdc_bias.spice.in] [file join $root sch fdc_isrc_n.spice.in]]]
 
 test real-corner-complete {} -body {
-    set real [sizing::figures $sizes $design [dict get $corners ss_1v08_cold] $kit]
+    set real [sizing::figures $live_sizes $design [dict get $corners ss_1v08_cold] [dict get $corners ss_1v08_hot] $kit $live_counts]
     list [llength $real] [lsort -unique [lmap row $real {expr {[dict get $row status] in {ok short over}}}]]
-} -result {31 1}
+} -result {51 1}
 
 test real-corner-unit-point {} -body {
     # the N unit row reproduces its measurement, gm/Id 11.26 and Vgs 0.654 V
@@ -253,3 +584,52 @@ test real-corner-unit-point {} -body {
     set op [sizing::operating $model {w 20 l 20} 5e-6]
     list [near [dict get $op gm_id] 11.2648 0.001] [near [dict get $op vgs] 0.654271 0.001]
 } -result {near near}
+
+test real-hot-corner-point {} -body {
+    # the hot M2 row: 20/0.5 at 20 uA reads gm/Id 17.63 and Vgs 0.526 V at 85 C
+    set model [sizing::model [dict get $corners ss_1v08_hot] nfet_01v8_lvt 0.5]
+    set op [sizing::operating $model {w 20 l 0.5} 20e-6]
+    list [near [dict get $op gm_id] 17.6311 0.001] [near [dict get $op vgs] 0.526283 0.001] \
+        [near [dict get $model ut] [expr {8.617333e-5 * 358.15}] 0.0001]
+} -result {near near near}
+
+# against the kit's models
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne "" && [info exists ::env(PDK_ROOT)]
+    && [file isdirectory [file join $::env(PDK_ROOT) sky130A]]}]
+
+proc simulate_sink {sizes} {
+    set folder [file join [temporaryDirectory] switched_sink]
+    file delete -force $folder
+    file mkdir $folder
+    foreach cell {fdc_bias fdc_isrc_n} {
+        sizing::render $sizes [file join $::root sch $cell.spice.in] [file join $folder $cell.spice]
+    }
+    set f [open [file join $folder .spiceinit] w]
+    puts $f "set ngbehavior=hsa\nset ng_nomodcheck"
+    close $f
+    file copy [file join $::root tests sizing switched_sink.sp] $folder
+    set log [exec sh -c "cd '$folder' && ngspice -b switched_sink.sp 2>&1"]
+    file delete -force $folder
+    set values {}
+    foreach key {conductance on_delay off_delay settle} {
+        if {![regexp -line "^$key = (\\S+)" $log -> value] || ![string is double -strict $value]} {
+            error "switched_sink.sp printed no $key"
+        }
+        dict set values $key $value
+    }
+    return $values
+}
+
+test simulated-sink {ngspice} -setup {
+    set simulated [simulate_sink $live_sizes]
+    set model [sizing::bias $live_sizes $design [dict get $corners ss_1v08_hot] $kit]
+} -body {
+    # ss, 85 C, 1.08 V, vint at the window bottom; each hand figure within 35 % of the simulation
+    set swing [sizing::overlap_swing $model $live_sizes [sizing::gap $model [dict get $model bottom]]]
+    set timing [sizing::switching $model $live_sizes $kit]
+    list [near [sizing::buffer_conductance $model $live_sizes] [dict get $simulated conductance] 0.35] \
+        [near [dict get $timing on_delay] [dict get $simulated on_delay] 0.35] \
+        [near [dict get $timing off_delay] [dict get $simulated off_delay] 0.35] \
+        [near [dict get [sizing::settling $model $live_sizes $kit $swing] total] [dict get $simulated settle] 0.35]
+} -result {near near near near}
