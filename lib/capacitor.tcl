@@ -26,8 +26,7 @@ proc ml::capacitor {args} {
     lassign $at x y
     set cx [snap [expr {$x + $w / 2.0 + 0.93}]]
     set cy [snap [expr {$y + $l / 2.0 + 0.2}]]
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-        w $w l $l nx 1 ny 1 m 1]
+    set name [kit_cell cap_mim_m3_1 [list w $w l $l] {nx 1 ny 1 m 1}]
     box values 0 0 0 0
     getcell $name child 0 0 parent [um $cx] [um $cy]
 

@@ -25,10 +25,11 @@ proc ml::kind {sizes name} {
 
 # Draw a cell from a layout script and write build/mag/CELL.mag and
 # build/gds/CELL.gds; root is the repository root.  The script may set
-# ml::outline to the extents of its columns {left rect right rect}, for the
-# cell above to interlock them with its neighbours.  ml::routes collects the
-# trunks that ml::trunks draws, {net rect ...}, for the cell above to check
-# that no two nets meet on one slot.
+# ml::outline to the extents of its columns and of any other block, as
+# named rects {left rect right rect ...}, for the cell above to interlock
+# them with its neighbours.  ml::routes collects the trunks that ml::trunks
+# draws, {net rect ...}, for the cell above to check that no two nets meet
+# on one slot.
 proc ml::build {root cell body} {
     file mkdir [file join $root build mag] [file join $root build gds]
     cd [file join $root build mag]

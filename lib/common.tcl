@@ -203,7 +203,7 @@ proc ml::um {value} {
 }
 
 proc ml::finger_width {w nf} {
-    return [expr {round($w / $nf * 100.0) / 100.0}]
+    return [expr {round(double($w) / $nf * 100.0) / 100.0}]
 }
 
 proc ml::rect {layer rect} {
@@ -250,6 +250,23 @@ proc ml::via3 {x y} {
     rect m3 [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
     rect m4 [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
     rect via3 [list [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]]
+}
+
+# A kit device from the kit's generator, in a cell named after the device
+# and the parameters given in named.  Use this instead of the generator's
+# own name, which is a 30-bit hash of the parameters: two different devices
+# drawn in separate Magic runs into build/mag can get the same hash, and the
+# one written last then stands in for both when a cell above reads them back.
+proc ml::kit_cell {device named {fixed {}}} {
+    set name sky130_fd_pr__$device
+    foreach {key value} $named {
+        append name _$key[string map {. p - m} [format %g $value]]
+    }
+    if {[cellname list exists $name] eq "0"} {
+        set made [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$named {*}$fixed]
+        cellname rename $made $name
+    }
+    return $name
 }
 
 proc ml::pin {net layer rect {port 0}} {

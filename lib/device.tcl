@@ -12,9 +12,8 @@ proc ml::mos {kind w l nf x y {ends {}}} {
         mos_body $kind $finger $l $nf $x $y [dict get $ends windows]
         set name {}
     } else {
-        set name [magic::gencell_makecell sky130::sky130_fd_pr__$kind \
-            w $finger l $l nf $nf m 1 guard 0 topc 0 botc 0 \
-            viasrc 100 viadrn 100 viagate 0 full_metal 1]
+        set name [kit_cell $kind [list w $finger l $l nf $nf] \
+            {m 1 guard 0 topc 0 botc 0 viasrc 100 viadrn 100 viagate 0 full_metal 1}]
         box values 0 0 0 0
         getcell $name child 0 0 parent [um $x] [um $y]
     }

@@ -20,8 +20,7 @@ proc ml::resistor {args} {
     lassign $at x y
     set cx [snap [expr {$x + 0.1 + $half}]]
     set cy [snap [expr {$y + 0.86}]]
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 \
-        w 0.35 l $l m 1 nx 1 guard 0 full_metal 1 vias 1]
+    set name [kit_cell res_xhigh_po_0p35 [list l $l] {w 0.35 m 1 nx 1 guard 0 full_metal 1 vias 1}]
     box values 0 0 0 0
     getcell $name 90 child 0 0 parent [um $cx] [um $cy]
 

@@ -151,7 +151,8 @@ proc ml::switched_source {args} {
             [dict create w [expr {$finger * ($nf - $split)}] l [dict get $mirror l] nf [expr {$nf - $split}]] \
             $bias $rail $node bottom]
     }
-    if {$shielded} {
+    set leads {}
+    if {$shielded && !$switched} {
         dict lappend right $polarity [list $mirror_kind [dict get $sizes cascode] $gate $node vint]
     }
     dict for {role devices} $roles {
@@ -161,14 +162,24 @@ proc ml::switched_source {args} {
             if {$role eq "steer"} {
                 lappend item bottom
             }
-            dict lappend right [string index $kind 0] $item
+            if {$switched && $role in {clamp switch steer}} {
+                dict set leads $role $item
+            } else {
+                dict lappend right [string index $kind 0] $item
+            }
         }
+    }
+    if {$shielded && $switched} {
+        dict set leads cascode [list $mirror_kind [dict get $sizes cascode] $gate $node vint]
     }
 
     # Devices with more local nets go first, next to the trunks, and of
-    # those the narrower first.  On tracks the tallest go first instead,
-    # which keeps a device as wide as the group whole on one shelf and lets
-    # the short logic fill the shelves after it.
+    # those the narrower first.  On tracks the devices of the current path
+    # lead instead: the cascode, then the clamp, which share sn, and the
+    # switch, then the steering device, which share the steering node.  sn
+    # and q then start on the bottom shelves whatever the widths.  The logic
+    # follows, tallest first, so that the short devices fill the shelves
+    # after it.
     dict for {group items} $right {
         set counted [lmap item $items {
             set size [lindex $item 1]
@@ -182,7 +193,11 @@ proc ml::switched_source {args} {
             set counted [lsort -real -index 1 $counted]
             set counted [lsort -integer -decreasing -index 0 $counted]
         }
-        dict set right $group [lmap entry $counted {lindex $entry 2}]
+        set first [lmap role {cascode clamp switch steer} {
+            if {![dict exists $leads $role] || [string index [lindex [dict get $leads $role] 0] 0] ne $group} continue
+            dict get $leads $role
+        }]
+        dict set right $group [concat $first [lmap entry $counted {lindex $entry 2}]]
     }
 
     # where each local net has devices
@@ -260,6 +275,16 @@ proc ml::mirror_rows {type x y width mirror cascode nets kit} {
     set per_row [expr {int(floor(($width - $cascode_width - 0.6 - 0.29) / ($l + 0.29) + 1e-9))}]
     if {$per_row < 1} {
         error "ml::mirror_rows: a finger of $kind does not fit beside the cascode on a row $width um wide"
+    }
+
+    # A row under another holds an even count.  An odd row ends on a drain
+    # column, right under its own gate strap, which the link from the row
+    # above would then cross.
+    if {$per_row < [dict get $size nf]} {
+        set per_row [expr {$per_row - $per_row % 2}]
+        if {$per_row < 2} {
+            error "ml::mirror_rows: two fingers of $kind do not fit beside the cascode on a row $width um wide"
+        }
     }
     set counts {}
     for {set remaining [dict get $size nf]} {$remaining > 0} {incr remaining -$per_row} {

@@ -250,6 +250,18 @@ test mos-windows {} -body {
     list [dict get $drawn cell] [llength [dict get $drawn source]] [llength [dict get $drawn drain]]
 } -result {{} 4 4}
 
+# The generator's own names for these two are one hash.
+test kit_cell-hash-collision {} -body {
+    set names [lmap size {{w 51 l 0.5 nf 6} {w 2 l 0.5 nf 4}} x {60 70} {
+        dict get [ml::mos_at nfet_01v8_lvt $size $x -80] cell
+    }]
+    set hashes [lmap finger {8.5 0.5} nf {6 4} {
+        magic::get_gencell_hash [magic::gencell_defaults sky130_fd_pr__nfet_01v8_lvt sky130 \
+            [dict create w $finger l 0.5 nf $nf m 1 guard 0 topc 0 botc 0 viasrc 100 viadrn 100 viagate 0 full_metal 1]]
+    }]
+    list $names [llength [lsort -unique $hashes]] [ml::kit_cell nfet_01v8_lvt {w 8.5 l 0.5 nf 6}]
+} -result {{sky130_fd_pr__nfet_01v8_lvt_w8p5_l0p5_nf6 sky130_fd_pr__nfet_01v8_lvt_w0p5_l0p5_nf4} 1 sky130_fd_pr__nfet_01v8_lvt_w8p5_l0p5_nf6}
+
 test mos_body-no-drawing {} -body {
     refused {ml::mos_body: no drawing for nfet_03v3_nvt} \
         ml::mos_body nfet_03v3_nvt 2 0.5 2 40 -80 {drain bottom}
@@ -358,12 +370,26 @@ test group-internal-net-apart {} -body {
 # ml::mirror_rows
 
 test mirror_rows-one-mid-strap {} -body {
-    set drawn [ml::mirror_rows n 0 -160 6 {nfet_01v8_lvt {w 12 l 1 nf 6}} \
+    set drawn [ml::mirror_rows n 0 -160 7.2 {nfet_01v8_lvt {w 12 l 1 nf 6}} \
         {nfet_01v8_lvt {w 2 l 0.5 nf 1}} {vbn vss sn vcn vint} sky130A]
     set nets [lmap terminal [dict get $drawn terminals] {lindex $terminal 0}]
     list [llength [lsearch -all -exact $nets sn]] [llength [lsearch -all -exact $nets vbn]] \
         [llength [lsearch -all -exact $nets vint]]
 } -result {1 2 1}
+
+# room for three fingers a row, so rows of two
+test mirror_rows-even-rows {} -body {
+    set drawn [ml::mirror_rows n 20 -160 6 {nfet_01v8_lvt {w 12 l 1 nf 6}} \
+        {nfet_01v8_lvt {w 2 l 0.5 nf 1}} {vbn vss sn vcn vint} sky130A]
+    set nets [lmap terminal [dict get $drawn terminals] {lindex $terminal 0}]
+    llength [lsearch -all -exact $nets vbn]
+} -result 3
+
+test mirror_rows-rows-of-one {} -body {
+    refused {ml::mirror_rows: two fingers of nfet_01v8_lvt do not fit beside the cascode on a row 4.0 um wide} \
+        ml::mirror_rows n 40 -160 4.0 {nfet_01v8_lvt {w 4 l 1 nf 2}} \
+        {nfet_01v8_lvt {w 2 l 0.5 nf 1}} {vbn vss sn vcn vint} sky130A
+} -result refused
 
 # ml::switched_source
 
@@ -565,3 +591,13 @@ test switched_source-good-switched-p {} -body {
     set drawn [ml::switched_source {*}$switched_p -at {60 260}]
     list [dict get $drawn ports] [lsort [dict keys [dict get $drawn trunks]]]
 } -result {{vdd vss vbp vcp vcsp vbn up vint} {a b c gp q snp st up vbn vbp vcp vcsp vdd vint vss}}
+
+# The switch leads the p group, so the steering node stays between its
+# devices where they share a shelf and takes a trunk where they do not.
+test switched_source-steering-node-apart {} -body {
+    lmap right {100 5} x {0 60} {
+        set drawn [ml::switched_source {*}$switched_n -shield {w 4 l 1} -steer {w 8 l 4 nf 2} \
+            -right $right -at [list $x 340]]
+        dict exists [dict get $drawn trunks] ps
+    }
+} -result {0 1}
