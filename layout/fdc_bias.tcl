@@ -69,19 +69,28 @@ ml::run [info script] fdc_bias {
         dict set groups $type $items
     }
 
-    # The decaps with the Miller capacitor beside them and the p devices
-    # over them left of the trunks, the resistors and n devices right of them
+    # The decaps left of the trunks with the p devices over them, the
+    # resistors and n devices right of them
     set lower [ml::group n -0.4 0 110 [dict get $groups d] sky130A right]
     set top [expr {[lindex [dict get $lower bbox] 3] + 1.0}]
     set left [ml::group p -0.4 $top 130 [dict get $groups p] sky130A right]
     set right [ml::group n [expr {[llength $slots] * 0.8 + 0.4}] 0 45 [dict get $groups n] sky130A left]
-    set size [dict get $sizes cc]
-    set x [expr {[lindex [dict get $lower bbox] 0] - 1.5 - [dict get $size w] - 1.86}]
-    set miller [ml::capacitor -w [dict get $size w] -l [dict get $size l] -at [list $x 0.6]]
+    set column [ml::union [dict get $left bbox] [dict get $lower bbox]]
 
-    # The capacitor's plates come over in metal4 at heights that the metal4
-    # of the groups right of the trunks leaves free: the bottom plate (vcs)
-    # from the generator's strip, the top plate (be) from over the body.
+    # The Miller capacitor is taller than the decaps and nothing may lie
+    # under its body, so it goes on top of the p devices at their left end.
+    # fdc_frontend sets it beside the mirror rows of fdc_isrc_n, which are
+    # narrower than the columns of this cell.
+    set size [dict get $sizes cc]
+    lassign $column x0 -> -> y1
+    set miller [ml::capacitor -w [dict get $size w] -l [dict get $size l] -at [list $x0 [expr {$y1 + 1.5}]]]
+
+    # The plates come down in metal4 and over the p devices to the trunks,
+    # at heights that the metal4 of the groups right of the trunks leaves
+    # free: the bottom plate (vcs) from the generator's strip, the top plate
+    # (be) from under the body and below vcs, which keeps it clear of the
+    # strip.  Both stay under the top of the right column, where the cell
+    # above starts its own metal4.
     set terminals [concat [dict get $left terminals] [dict get $lower terminals] [dict get $right terminals]]
     set busy [lmap terminal [dict get $right terminals] {
         lassign $terminal net rect
@@ -89,29 +98,30 @@ ml::run [info script] fdc_bias {
     }]
     lassign [dict get $miller bottom] bx0 by0 bx1 by1
     lassign [dict get $miller top] tx0 ty0 tx1 ty1
-    foreach net {vcs be} start [list [expr {$by1 - 0.6}] [expr {$by1 + 0.7}]] step {-0.05 0.05} {
+    set y [expr {[lindex [dict get $right bbox] 3] - 0.6}]
+    foreach net {vcs be} {
         set slot [lsearch $slots $net]
-        set y [ml::snap $start]
+        set y [ml::snap $y]
         while {[llength [lmap entry $busy {
             lassign $entry other level
             if {$other > $slot || abs($level - $y) >= 0.7} continue
             set entry
         }]]} {
-            set y [ml::snap [expr {$y + $step}]]
+            set y [ml::snap [expr {$y - 0.05}]]
         }
         if {$net eq "vcs"} {
+            ml::rect m4 [list $bx0 [expr {$y - 0.2}] $bx1 $by0]
             ml::rect m4 [list $bx0 [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]]
-            lappend terminals [list vcs [list $bx1 [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]] m4]
         } else {
             set stub [expr {$tx1 - 1.0}]
-            ml::rect m4 [list [expr {$stub - 0.2}] $ty1 [expr {$stub + 0.2}] [expr {$y + 0.2}]]
+            ml::rect m4 [list [expr {$stub - 0.2}] [expr {$y - 0.2}] [expr {$stub + 0.2}] $ty0]
             ml::rect m4 [list [expr {$stub - 0.2}] [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]]
-            lappend terminals [list be [list $bx1 [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]] m4]
         }
+        lappend terminals [list $net [list $bx1 [expr {$y - 0.2}] [expr {$bx1 + 0.6}] [expr {$y + 0.2}]] m4]
+        set y [expr {$y - 0.7}]
     }
 
-    set column [ml::union [dict get $left bbox] [dict get $lower bbox] [dict get $miller bbox]]
-    set ml::outline [dict create left $column right [dict get $right bbox]]
+    set ml::outline [dict create left $column right [dict get $right bbox] miller [dict get $miller bbox]]
 
     # trunks and ports
     lassign [ml::union $column [dict get $right bbox]] x0 y0 x1 y1

@@ -3,23 +3,32 @@ package require mystic_lattice
 
 ml::run [info script] fdc_frontend {
     # Subcells go up one after another on one line of trunks, each as low
-    # as both of its columns allow, so that they interlock and a net that
-    # two cells share continues in metal3 on its own slot.  Columns keep
-    # 1.3 um apart, over the kit's 1.27 um between two n wells.
-    set tops {}
+    # as its outline allows, so that they interlock and a net that two
+    # cells share continues in metal3 on its own slot.  A rect of the
+    # outline keeps 1.3 um, over the kit's 1.27 um between two n wells,
+    # from every rect placed before it that it overlaps in x within the
+    # same distance.
     set placed {}
+    set taken {}
     foreach cell {fdc_bias fdc_isrc_n fdc_isrc_p} {
         set view [ml::subcell $root $cell]
-        set outline [dict get $view outline]
-        if {![dict size $outline]} {
-            set outline [dict create left [dict get $view bbox] right [dict get $view bbox]]
+        set rects [lmap rect [dict values [dict get $view outline]] {
+            if {[llength $rect] != 4} continue
+            set rect
+        }]
+        if {![llength $rects]} {
+            set rects [list [dict get $view bbox]]
         }
         set dy [expr {-[lindex [dict get $view bbox] 1]}]
-        if {[dict size $tops]} {
+        if {[llength $taken]} {
             set dy -1e9
-            dict for {side rect} $outline {
-                if {[llength $rect] == 4 && [dict exists $tops $side]} {
-                    set dy [expr {max($dy, [dict get $tops $side] + 1.3 - [lindex $rect 1])}]
+            foreach rect $rects {
+                lassign $rect x0 y0 x1
+                foreach other $taken {
+                    lassign $other u0 -> u1 v1
+                    if {$x0 < $u1 + 1.3 && $u0 < $x1 + 1.3} {
+                        set dy [expr {max($dy, $v1 + 1.3 - $y0)}]
+                    }
                 }
             }
         }
@@ -27,10 +36,9 @@ ml::run [info script] fdc_frontend {
         box values 0 0 0 0
         getcell $cell child 0 0 parent 0 [ml::um $dy]
         dict set placed $cell [dict create dy $dy pins [dict get $view pins] routes [dict get $view routes]]
-        dict for {side rect} $outline {
-            if {[llength $rect] == 4} {
-                dict set tops $side [expr {[lindex $rect 3] + $dy}]
-            }
+        foreach rect $rects {
+            lassign $rect x0 y0 x1 y1
+            lappend taken [list $x0 [expr {$y0 + $dy}] $x1 [expr {$y1 + $dy}]]
         }
     }
 

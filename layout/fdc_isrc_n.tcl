@@ -2,22 +2,26 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require mystic_lattice
 
 ml::run [info script] fdc_isrc_n {
-    # Trunk slots as in fdc_bias; rise sets the column right of the trunks
-    # level with its neighbours below in fdc_frontend.  ps has no slot: MS
-    # and SW share a shelf, where its straps join between their columns.
+    # Trunk slots as in fdc_bias, and rise sets the column right of the
+    # trunks level with its neighbours below in fdc_frontend.  ps and gx
+    # join between their own columns while their devices share a shelf, and
+    # take the last two slots when they do not.  gn reaches the top shelf,
+    # so it stays off slot 10, where snp of fdc_isrc_p comes down beside it.
+    # Mirror rows of four fingers at 88 um and 10 um fingers for M2 and CL
+    # keep mid and sn short.  At 46 um MS and SW share the bottom shelf.
     set source [ml::switched_source -polarity n \
         -mirror [ml::fingers $sizes m1 10] \
         -shield [ml::fingers $sizes m3 10] \
-        -cascode [ml::fingers $sizes m2 5] \
+        -cascode [ml::fingers $sizes m2 10] \
         -steer [ml::fingers $sizes ms 8.5] \
         -switch [ml::fingers $sizes sw 10] \
-        -clamp [ml::fingers $sizes cl 2] \
+        -clamp [ml::fingers $sizes cl 10] \
         -inverter_p [ml::size $sizes ivp] -inverter_n [ml::size $sizes ivn] \
         -delay_p [ml::size $sizes dlp] -delay_n [ml::size $sizes dln] \
         -gate_up [ml::size $sizes gpu] -gate_down [ml::size $sizes gpd] \
         -steer_up [ml::size $sizes spu] -steer_down [ml::size $sizes spd] \
-        -left 130 -right 45 -rise -3.69 \
-        -slots {vbp vbn vcn vcs {} {} sn c q st gn a b vss vint vdd {} dn {} {}}]
+        -left 88 -right 46 -rise -3.69 \
+        -slots {vbp vbn vcn vcs {} {} sn c q gn st a b vss vint vdd {} dn ps gx}]
 
     set ml::outline [dict get $source outline]
     set index 0
