@@ -12,13 +12,13 @@ set design {
     shield_n        {w 40 l 0.5}
     cascode_n       {w 20 l 0.5}
     cascode_p       {w 40 l 0.5}
-    offset_shield   11
-    offset_n        21
+    offset_shield   10.5
+    offset_n        23
     offset_p        16.5
     clamp_ratio_p   1.5
     switch_n        {w 8 l 0.7}
     switch_p        {w 10 l 0.35}
-    clamp_n         {w 20 l 0.5}
+    clamp_n         {w 23 l 0.5}
     clamp_p         {w 1 l 0.8}
     decap           {w 10 l 20}
     decap_buffer    {w 30 l 20}
@@ -29,9 +29,9 @@ set design {
     inverter        {n {w 0.42 l 0.15} p {w 1 l 0.35}}
     delay           {n {w 0.42 l 0.5} p {w 1 l 0.5}}
     buffer_tail     {w 4 l 20}
-    buffer_pair     {w 1 l 2}
+    buffer_pair     {w 4 l 8}
     buffer_load     {w 8 l 1}
     buffer_pass     {w 20 l 0.5}
-    buffer_sink     {w 12 l 20}
+    buffer_sink     {w 24 l 20}
     buffer_miller   {w 22 l 22}
 }
