@@ -29,7 +29,7 @@ set design {
     inverter        {n {w 0.42 l 0.15} p {w 1 l 0.35}}
     delay           {n {w 0.42 l 0.5} p {w 1 l 0.5}}
     buffer_tail     {w 4 l 20}
-    buffer_pair     {w 4 l 8}
+    buffer_pair     {w 2 l 4}
     buffer_load     {w 8 l 1}
     buffer_pass     {w 20 l 0.5}
     buffer_sink     {w 24 l 20}
