@@ -12,7 +12,7 @@ set design {
     shield_n        {w 40 l 0.5}
     cascode_n       {w 20 l 0.5}
     cascode_p       {w 40 l 0.5}
-    offset_shield   10.5
+    offset_shield   11
     offset_n        23
     offset_p        16.5
     clamp_ratio_p   1.5
@@ -31,7 +31,7 @@ set design {
     buffer_tail     {w 4 l 20}
     buffer_pair     {w 2 l 4}
     buffer_load     {w 8 l 1}
-    buffer_pass     {w 20 l 0.5}
+    buffer_pass     {w 60 l 0.5}
     buffer_sink     {w 24 l 20}
     buffer_miller   {w 22 l 22}
 }
