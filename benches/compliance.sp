@@ -27,6 +27,7 @@ Xcopy_p vdd 0 vdd 0 copy_vclp copy_ibias vdd p_node fdc_isrc_p
 Vp_node p_node 0 {vdd*3/4}
 
 .control
+set num_threads=1
 echo "clamp_n_ua and clamp_p_ua are positive into the switching node"
 op
 let supply_now = v(vdd)

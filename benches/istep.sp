@@ -13,6 +13,7 @@ Vup up 0 PWL(0 0 30n 0 30.1n {vdd} 42.5n {vdd} 42.6n 0 80n 0 80.1n {vdd} 92.5n {
 + 130n 0 130.1n {vdd} 142.5n {vdd} 142.6n 0 205n 0 205.1n {vdd} 230n {vdd} 230.1n 0)
 
 .control
+set num_threads=1
 * We cap the step at 25 ps and tighten the truncation error tolerance instead of running at 10 ps
 * throughout. settle_ns then stays within about 15 ps of a run at 2 ps, in half the time. Keep the
 * cap at 30 ps or less: at 40 ps, gear's phase error already moves a 1 Grad/s ring enough to shift
