@@ -9,12 +9,19 @@ proc ml::size {sizes name {nf 1}} {
     return [dict create w [dict get $device w] l [dict get $device l] nf $nf]
 }
 
-# Finger count that keeps each finger at most the given width and on the 10 nm grid.
-proc ml::fingers {sizes name widest} {
+# Finger count that keeps each finger at most the given width and on the
+# 10 nm grid.  With even set the count is even, so that a local net on the
+# odd columns (ml::orders) never takes an end column.
+proc ml::fingers {sizes name widest {even 0}} {
     set w [dict get $sizes $name w]
     set nf [expr {max(1, int(ceil($w / $widest - 1e-9)))}]
+    set step 1
+    if {$even} {
+        set nf [expr {$nf + $nf % 2}]
+        set step 2
+    }
     while {abs([finger_width $w $nf] * $nf - $w) > 0.001 && $nf < 100} {
-        incr nf
+        incr nf $step
     }
     return [size $sizes $name $nf]
 }

@@ -285,10 +285,13 @@ proc ml::tap_bar {type rect inset} {
 proc ml::piece_shape {piece} {
     if {[dict get $piece kind] eq "resistor"} {
         # Resistors side by side keep 1.4 um apart, which holds the implant
-        # the kit grows around each body 0.84 um from the next.
+        # the kit grows around each body 0.84 um from the next.  Each also
+        # takes 0.12 um more at its right end, so that one that ends a shelf
+        # keeps its implant 0.38 um (psdm.1) from the tap implant of the
+        # ring.
         lassign [dict get $piece nets] a b
         set l [dict get $piece size l]
-        set width [expr {2 * ([snap [expr {($l - 0.16) / 2.0}]] + 2.26)}]
+        set width [expr {2 * ([snap [expr {($l - 0.16) / 2.0}]] + 2.26) + 0.12}]
         return [dict create width $width height 1.16 space 1.4 \
             levels [list $a 0.16 $b 0.86] diffusion {}]
     }

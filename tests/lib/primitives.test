@@ -226,6 +226,19 @@ test capacitor-good {} -body {
     list [microns [dict get $drawn bbox]] [expr {$x1 < $u0}] [microns [list [expr {$y1 - $y0}]]]
 } -result {{-40.000 -40.000 -26.140 -33.600} 1 5.610}
 
+# ml::fingers
+
+set clamp_size {cl {kind nfet_01v8_lvt w 23.0 l 0.5}}
+
+test fingers-grid {} -body {
+    lmap widest {5 6} {dict get [ml::fingers $clamp_size cl $widest] nf}
+} -result {5 4}
+
+# 23 um over 6 or 8 fingers is off the 10 nm grid
+test fingers-even {} -body {
+    lmap widest {5 6} {dict get [ml::fingers $clamp_size cl $widest 1] nf}
+} -result {10 4}
+
 # ml::mos
 
 test mos-ends {} -body {
@@ -315,6 +328,10 @@ test shelves-tracks-resistor {} -body {
     refused {ml::group: a shelf on tracks takes no resistor} \
         ml::shelves {{resistor {l 16.5} a b}} 30 {tracks 1}
 } -result refused
+
+test piece_shape-resistor-end {} -body {
+    format %.2f [dict get [ml::piece_shape {kind resistor size {l 16.5} nets {a b}}] width]
+} -result 20.98
 
 test shelves-too-narrow {} -body {
     refused {ml::group: a piece of resistor does not fit*} ml::shelves {{resistor {l 16.5} a b}} 10
