@@ -32,16 +32,18 @@ ml::run [info script] fdc_bias {
         bin  10  vcr   bt   be
         bin  10  vcs   bt   bd
         ncrp 10  vclp  rclp vclp
-        bt   10  ibias vss  bt
         ncbp 10  ibias vss  vcp
         nsk  10  ibias vss  rclp
         n0   10  ibias vss  ibias
         nf   10  ibias vss  vbp
     }
-    set decaps {
-        ccn  10  vcn  vss  vss
-        ccs  10  vcs  vss  vss
-        ccr  10  vcr  vss  vss
+    # The buffer tail rides with the decaps, which keeps the right column
+    # about as low as the left one.
+    set bottom {
+        ccn  10  vcn   vss  vss
+        ccs  10  vcs   vss  vss
+        ccr  10  vcr   vss  vss
+        bt   10  ibias vss  bt
     }
 
     # Trunk slots are shared by the cells of fdc_frontend, which interlocks
@@ -57,7 +59,7 @@ ml::run [info script] fdc_bias {
     # fdc_frontend.
     set slots {vbp ibias vcn vcs vcp vclp rcb rcs rclp vcr bt {} {} vss {} vdd be {} bd rcbp}
     set groups {}
-    foreach {type devices} [list p $pmos n $nmos d $decaps] {
+    foreach {type devices} [list p $pmos n $nmos b $bottom] {
         set items {}
         foreach {name widest gate source drain} $devices {
             if {$widest eq "-"} {
@@ -69,9 +71,9 @@ ml::run [info script] fdc_bias {
         dict set groups $type $items
     }
 
-    # The decaps left of the trunks with the p devices over them, the
-    # resistors and n devices right of them
-    set lower [ml::group n -0.4 0 110 [dict get $groups d] sky130A right]
+    # The decaps and bt left of the trunks with the p devices over them,
+    # the resistors and the other n devices right of them
+    set lower [ml::group n -0.4 0 125 [dict get $groups b] sky130A right]
     set top [expr {[lindex [dict get $lower bbox] 3] + 1.0}]
     set left [ml::group p -0.4 $top 130 [dict get $groups p] sky130A right]
     set right [ml::group n [expr {[llength $slots] * 0.8 + 0.4}] 0 45 [dict get $groups n] sky130A left]
@@ -89,8 +91,8 @@ ml::run [info script] fdc_bias {
     # at heights that the metal4 of the groups right of the trunks leaves
     # free: the bottom plate (vcs) from the generator's strip, the top plate
     # (be) from under the body and below vcs, which keeps it clear of the
-    # strip.  Both stay under the top of the right column, where the cell
-    # above starts its own metal4.
+    # strip.  Both stay under the top of the p devices and of the right
+    # column, where the cell above starts its own metal4.
     set terminals [concat [dict get $left terminals] [dict get $lower terminals] [dict get $right terminals]]
     set busy [lmap terminal [dict get $right terminals] {
         lassign $terminal net rect
@@ -98,7 +100,7 @@ ml::run [info script] fdc_bias {
     }]
     lassign [dict get $miller bottom] bx0 by0 bx1 by1
     lassign [dict get $miller top] tx0 ty0 tx1 ty1
-    set y [expr {[lindex [dict get $right bbox] 3] - 0.6}]
+    set y [expr {min($y1, [lindex [dict get $right bbox] 3]) - 0.6}]
     foreach net {vcs be} {
         set slot [lsearch $slots $net]
         set y [ml::snap $y]

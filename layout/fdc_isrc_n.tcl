@@ -6,21 +6,25 @@ ml::run [info script] fdc_isrc_n {
     # trunks level with its neighbours below in fdc_frontend.  ps and gx
     # join between their own columns while their devices share a shelf, and
     # take the last two slots when they do not.  gn reaches the top shelf,
-    # so it stays off slot 10, where snp of fdc_isrc_p comes down beside it.
-    # Mirror rows of four fingers at 88 um and 10 um fingers for M2 and CL
-    # keep mid and sn short.  At 46 um MS and SW share the bottom shelf.
+    # so it stays off slot 10, where snp of fdc_isrc_p can come down beside
+    # it.  Mirror rows of four fingers at 88 um keep mid short, and at 46 um
+    # MS and SW share the bottom shelf.  M2 and CL take even counts of
+    # fingers up to 6 um, which keeps sn off their end columns.  In 10 um
+    # fingers sn had about 1 fF less wiring, but I_n turned on slightly
+    # slower in the istep bench, and the right column rose past the mirror
+    # rows that fdc_isrc_p rests on.
     set source [ml::switched_source -polarity n \
         -mirror [ml::fingers $sizes m1 10] \
         -shield [ml::fingers $sizes m3 10] \
-        -cascode [ml::fingers $sizes m2 10] \
+        -cascode [ml::fingers $sizes m2 6 1] \
         -steer [ml::fingers $sizes ms 8.5] \
         -switch [ml::fingers $sizes sw 10] \
-        -clamp [ml::fingers $sizes cl 10] \
+        -clamp [ml::fingers $sizes cl 6 1] \
         -inverter_p [ml::size $sizes ivp] -inverter_n [ml::size $sizes ivn] \
         -delay_p [ml::size $sizes dlp] -delay_n [ml::size $sizes dln] \
         -gate_up [ml::size $sizes gpu] -gate_down [ml::size $sizes gpd] \
         -steer_up [ml::size $sizes spu] -steer_down [ml::size $sizes spd] \
-        -left 88 -right 46 -rise -3.69 \
+        -left 88 -right 46 -rise -1.74 \
         -slots {vbp vbn vcn vcs {} {} sn c q gn st a b vss vint vdd {} dn ps gx}]
 
     set ml::outline [dict get $source outline]
