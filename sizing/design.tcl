@@ -22,12 +22,12 @@ set design {
     clamp_p         {w 1 l 0.8}
     decap           {w 10 l 20}
     decap_buffer    {w 30 l 20}
-    gate_up_n       {w 2 l 0.35}
-    gate_down_n     {w 1 l 0.15}
-    steer_up_n      {w 2 l 0.35}
-    steer_down_n    {w 0.42 l 0.15}
-    inverter        {n {w 0.42 l 0.15} p {w 1 l 0.35}}
-    delay           {n {w 0.42 l 0.5} p {w 1 l 0.5}}
+    gate_up_n       {w 4 l 0.35}
+    gate_down_n     {w 2 l 0.15}
+    steer_up_n      {w 6 l 0.35}
+    steer_down_n    {w 1 l 0.15}
+    inverter        {n {w 1 l 0.15} p {w 2 l 0.35}}
+    delay           {n {w 0.84 l 0.3} p {w 2 l 0.35}}
     buffer_tail     {w 4 l 20}
     buffer_pair     {w 2 l 4}
     buffer_load     {w 8 l 1}
