@@ -13,7 +13,7 @@ set design {
     cascode_n       {w 20 l 0.5}
     cascode_p       {w 40 l 0.5}
     offset_shield   11
-    offset_n        23
+    offset_n        20
     offset_p        16.5
     clamp_ratio_p   1.5
     switch_n        {w 8 l 0.7}
