@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture of the front end was reviewed once before any design work, and the review found twelve faults in it. A second reading of the architecture added four cases. This page keeps, for each of them, the case that fails, how severe it is, what was changed, and the test or run that now covers it. Where the covering test belongs to a later step of the work, the step is named.
+The architecture of the front end was reviewed once before any design work, and the review found twelve faults in it. A second reading of the architecture added four cases. After the first cells were measured, the plan's switched sources were rewritten with switched cascode gates and read again, which gave findings 13 to 17. The I_n source built from that plan was then changed once more (a shield cascode under the switching node, a clamp of the cascode's own kind on the buffered gate line), and that change had a reading of its own, findings 18 to 25. This page keeps, for each of them, the case that fails, how severe it is, what was changed, and the test or run that now covers it. Where the covering test belongs to a later step of the work, the step is named.
 
 Status words: *covered* means a check in this repository runs the case on every sign-off run, *open* means the case is measured but not met, and *later* means the part that the case tests is not built yet.
 
@@ -106,6 +106,99 @@ Second review
      - The port table states that ibias stays at least 0.2 V below vdd, and the compliance bench prints the margin. The configuration holds it at every corner and in the 1.08 V samples.
      - covered: rows ibias_headroom and low_supply_ibias_headroom.
 
+Switched cascode gates
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With the plan's fixed-gate cascode, I_n turn-on took 6.3 ns in the worst sample at ss, 85 °C, 1.08 V, and I_p about twice as long, because the switching node falls its gap with the time constant C_sn n U_T / I.
+     - high
+     - M2's gate is switched, and a shield cascode M3 now sits between M1 and the switching node, so that M1's drain (with its 1 pF to 3 pF near saturation) no longer moves. The sizing table budgets the settling in time at ss, 85 °C, 1.08 V and prints the limit it puts on C_sn and on the node swing.
+     - covered for I_n: istep at every corner and sample, and the settling lines of ``sizing/sizing.tcl``. I_p: step 2 of the work (next issue).
+   * - 14
+     - A clamp that follows the switching node keeps feeding it while the source is on, 4 % to 10 % of I_p at a 30 mV gap.
+     - high
+     - The I_n clamp sits behind the steering switch. Its remaining feed is the switch's off leakage, which a 4/0.35 um switch let reach 0.5 uA at ff, 85 °C, so the switch is 8/0.7 um.
+     - covered: the compliance bench prints ``clamp_n_ua`` and ``clamp_p_ua`` at five points of the window.
+   * - 15
+     - M2's gate charge is a standing load on its gate line, which a replica alone lets sag by 17 mV to 63 mV, and the old istep never saw it.
+     - medium
+     - vcs is driven by a two-stage buffer with a Miller MIM capacitor, and istep runs three dn and up pulses at the 4 T_clk carry interval before its measured edges.
+     - covered: istep's preamble, and the buffer lines of the sizing table.
+   * - 16
+     - One edge for both switches leaves the node a few millivolts low, which gives tens of percent of overshoot.
+     - medium
+     - Sequencing inside the cell: gn is a NAND of the delayed control lines on vcs, the steering switch a NOR on vdd, so gn rises two gate delays before the steering goes and falls two gate delays after it returns.
+     - covered: istep overshoot at every corner and sample, and the sequencing lines of the sizing table.
+   * - 17
+     - The clamp fault accepted a settling failure where the specification names overshoot.
+     - low
+     - Without the I_n clamp, M1 drains the switching node while I_n is off, and M2 refills it from vint at the next turn-on, so the fault is aimed at row 2 overshoot.
+     - covered: fault ``clamp_removed``.
+
+Reading of the shielded I_n source
+----------------------------------
+
+The shield cascode, the clamp on vcs and the vcs buffer change the plan's switched source, so the change was read once more by a reviewer who had only the specification and the changed design. The reviewer ran the schematic netlists of fdc_bias and fdc_isrc_n on the kit's models at the seven corners, 40 mismatch samples at the 1.08 V corners, and reasoned the rest by hand. Findings 18 to 25 are that reading. The figures in the second column are the reviewer's, on the design as it then stood (CL 20/0.5, vcs sink 12/20, pass device 20/0.5, pair 1/2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 18
+     - Turn-on settling at ss, 85 °C, 1.08 V, window bottom failed in 2 of 40 samples (6.32 ns, 6.25 ns). The time tracked the shield's saturation margin (27 mV to 30 mV in the failing samples), because sn's swing pushes mid through a near-triode shield and mid recovers slowly through M1's drain capacitance.
+     - high
+     - The replica drops were moved so that sn sits higher and mid no lower, the vcs sink was doubled and the buffer pair enlarged.
+     - open: the schematic worst of 20 samples there is 6.08 ns without the I_p source. The sign-off figures are in *fdc_frontend*, section *Measured figures*.
+   * - 19
+     - At 1.08 V the stack M1 + M3 + M2 does not fit the 0.428 V window bottom over mismatch: M2 runs 4 mV to 24 mV below its saturation voltage in every sample at 85 °C.
+     - high
+     - Accepted for M2, whose current is set by M1 and the shield. I_n stays within row 6 (17.9 uA to 19.7 uA in the reviewer's runs).
+     - open: a vcn that tracks M1's saturation voltage, from a replica of M1 under a replica of M3, is proposed for the ratio-bench step.
+   * - 20
+     - At ff, 85 °C, 1.2 V, mid sits 0.164 V to 0.184 V, below M1's saturation voltage, so I_n follows mid's spread and its sigma over the mean reaches 0.79 %, against 0.5 % for row 3.
+     - high
+     - Not fixed here. RCB's drop falls at the low-resistance corner while M1 needs more drain voltage when hot.
+     - later: step 3 (ratio bench, row 3) with the tracking vcn of finding 19.
+   * - 21
+     - The vcs buffer is stable (54° to 77° of phase margin) but slow (unity gain near 1 MHz). Each turn-on dips vcs by 9 mV, and at ss, -40 °C, 1.08 V its output conductance was 0.42 mS, under the plan's 0.5 mS, because PCS and the pass device ran out of headroom.
+     - medium
+     - The pass device is 60/0.5 and the sink 6 uA. The output conductance is now 0.72 mS at ss, -40 °C, 1.08 V and 0.61 mS or more at every other corner (schematic, 2 uA step load).
+     - partly: the recovery time is unchanged, and the sizing table's hand value of the conductance at that corner reads low because its vcs estimate ignores PCS in triode.
+   * - 22
+     - Each I_n edge moves the steering source's gate charge through vbp (60 fC, vbp up 1.9 mV to 3.4 mV), which moves I_p by +12 % for 5 ns after I_n turns on and -33 % for 1.5 ns after it turns off.
+     - medium
+     - Not fixed here. A schematic run with the I_p source's gates behind large resistors settled the dn edges in 3.4 ns to 4.8 ns at the hot corners, against 5.6 ns to 8.6 ns with them connected, so the same path also slows the dn edges.
+     - later: step 2, I_p (next issue), where the steering source's operating point must stay fixed.
+   * - 23
+     - The clamp-removal patch no longer applied, and the quartered-cascode patch only with fuzz.
+     - medium
+     - Both patches redone for the new netlists and layouts.
+     - covered: faults ``clamp_removed`` and ``cascode_quartered``.
+   * - 24
+     - The sizing table had no term for the mid kick, and it flagged a gap sign and a sequencing margin that did not fail in simulation, because the overlap lift keeps sn above its on-level when the steering leaves.
+     - low
+     - The settling line counts mid's recovery through the shield.
+     - partly: the gap and sequencing lines stay as hand checks of the plan's rules.
+   * - 25
+     - Cost: 4 uA more supply current and 1,470 um² more gate and MIM area, on a front end already past its area stretch row.
+     - low
+     - The sink doubling brings the supply current to 7 uA more than before (sizing table).
+     - noted: the area row is printed as a stretch row.
+
 What the simulations changed
 ----------------------------
 
@@ -144,6 +237,32 @@ The kit's native device has models only at lengths of 0.5 um, 0.6 um and 0.8 um,
 
 Three bias branches have less headroom than their devices need at ss, -40 °C, 1.08 V by the hand equations: the PMOS source that feeds the vcn replica, the NMOS sink of the vcp replica and the PMOS source that feeds the vclp replica. They run slightly in triode there, which moves the switching-node levels by a few tens of millivolts without moving any row. The same equations put the I_p clamp level 40 mV under the 0.664 V window top and the gate drive of the I_p switch 55 mV short there. The extracted runs at that corner show no I_p overshoot, so both are left as printed.
 
+Switched cascode gate on I_n
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With M2's gate switched to vss while I_n is off, M2 is off whatever sn and vint do, and I_n's off-state current fell from microamps to about 0.5 pA at every corner. Turn-on settling then rests on how far sn moves and on what it carries. The arrangements below were tried in that order. The figures are I_n turn-on settling from schematic runs of the istep window (dn pulses of 25 ns at a 50 ns interval, the last one measured) on the kit's models, over the seven corners and the bottom, middle and top of the window, with fdc_bias and fdc_isrc_n alone unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - Arrangement
+     - Result
+   * - M1 drains into sn as in the plan, clamp of M2's kind on the cascode line at 1.5 times its width
+     - 9.6 ns to 21 ns. M1's drain capacitance near saturation is 0.95 pF at 0.3 V and 3.4 pF at 0.2 V (tt, from an ac run of the 80/20 um device), so the node term alone fills the budget.
+   * - a shield cascode of 80/4 um between M1 and sn
+     - 13 ns to 21 ns. The long shield has too little drain voltage and brings its own capacitance near saturation onto sn.
+   * - shield of 40/0.5 um, clamp of M2's size, 4/0.35 um steering switch
+     - 3.4 ns to 5.0 ns, except 13.5 ns at ff, 85 °C, where 0.5 uA of the steering switch's off leakage ran through the clamp into sn while I_n was on
+   * - the same with an 8/0.7 um steering switch
+     - 3.3 ns to 5.1 ns, the leakage 18 nA at ff, 85 °C
+   * - the same with the present I_p source connected
+     - 5.6 ns to 8.6 ns at the hot corners: each I_n edge moves vbp and vbn, which moves the present I_p source (finding 22)
+   * - kept: clamp at 1.15 times M2 for a gap over three sigma, replica drops moved to give the shield more drain voltage, vcs pass device 60/0.5 um and sink 6 uA
+     - 3.3 ns to 5.2 ns over the corners, worst of 20 samples at ss, 85 °C, 1.08 V, window bottom 6.08 ns; turn-off 1.0 ns to 2.3 ns; overshoot under 1 %
+
+The schematic netlists carry no junction capacitance, and the layout changed the picture. On the extracted netlist the sequencing logic first opened the steering switch 4 ns after dn at tt, because its small devices drove 20 fF to 30 fF of wiring each, so the logic was widened (2 ns). The I_n turn-on then still took 7.2 ns to 11.3 ns over the 1.2 V corners: the clamp's drain q, charged near vdd while I_n is off, empties through the clamp into sn for about 3 ns after the switch opens. At the turn-off the same node and ps recharge through the clamp, which lifted sn towards vint and gave 5.2 % overshoot at ss, 85 °C at the window bottom, so the on-level was moved 15 mV lower (RCS 20 um). A shorter steering source (21/1 um) cut that overshoot to 1.3 % but gave the unchanged I_p source 4.3 % overshoot at its turn-off, so it was not kept. These figures are from ``signoff sim`` runs of istep on the extracted layout. Switching the clamp's gate with the steering switch, so that q keeps its charge, is the next arrangement to try.
+
 Faults
 ------
 
@@ -155,8 +274,8 @@ Faults
      - Hand analysis
      - Result
    * - clamp_removed
-     - Without its clamp, the I_p steering sink pulls its drain to vss while I_p is on. When the switch closes, that node shares its charge with the switching node and pulls it below vint, so M2 conducts backwards and vint loses current for about a nanosecond. The first drawing of the I_p source had exactly this fault and lost 24 % to 128 % of the step at schematic level. Without the I_n clamp, the steering source lifts the I_n switching node towards vdd, so the next pulse starts late. The fault is aimed at row 2 overshoot.
-     - caught: with the clamps removed the overshoot row fails, while it passes on the design as built (sign-off run on commit e3be41b).
+     - The patch removes the I_n clamp CL. Nothing then holds sn while I_n is off, because M2's gate is at vss, so M1 drains sn through the shield towards vss. At the next turn-on M2 refills sn and mid from vint, about C_sn times the on-level within a nanosecond, a current spike far past the final value. The fault is aimed at row 2 overshoot at the I_n turn-on. A single-corner istep run at tt read 653 % to 669 % on the patched copy against 0.006 % on the design.
+     - caught: see the sign-off run named in *fdc_frontend*, section *Measured figures*.
    * - cascode_quartered
-     - A quarter-width M2 needs n U_T ln 4, about 50 mV, more gate voltage than its replica, so the on-state switching node drops from about 0.31 V to 0.26 V. M1 stays in saturation and I_n moves by about 1 %, far from the limits of rows 1 and 6, but M1's drain capacitance grows as its drain voltage falls. Schematic runs of the patched copy settled in 5.7 ns to 16 ns, over 6 ns at every corner but ss, -40 °C, 1.2 V, while I_n stayed between 18.4 uA and 19.6 uA. The fault is aimed at row 2 settling.
-     - not caught: row 2 settling already misses its limit at 85 °C on the design as built, so the fault cannot turn it from pass to fail. Listed in the open items.
+     - The patch draws M2 of I_n at a quarter of its width and leaves the replicas and the clamp at full width. M2 then needs n U_T ln 4, about 45 mV, more gate voltage, so while I_n is on sn sits that much under the clamp level, and its swing when the steering leaves grows from n U_T ln 2 to n U_T ln 5. I_n itself is set by M1 and the shield and hardly moves. A single-corner istep run at tt settled the I_n turn-on in 13.7 ns to 14.2 ns on the patched copy against 9.6 ns to 10.1 ns on the same layout. The fault is aimed at row 2 settling.
+     - not caught: row 2 settling already misses its limit at every corner on the design as built, so the fault cannot turn it from pass to fail. Listed in the open items.

@@ -32,14 +32,18 @@ Pins
 Operation
 ---------
 
-Both sources follow the cascode-with-clamp arrangement that *A ΔΣ PLL for 14b 50kSample/s Frequency-to-Digital Conversion of a 10MHz FM Signal* (ISSCC 1998) gives for its negative current source. For I_n, four 20/20 um NMOS units M1 sink 20 uA through a switching node into the cascode M2, whose drain is vint. While ``dn`` is low, a PMOS steering source of 25 uA is switched into the switching node through a native clamp device. The node rises until M2 turns off, and the clamp stops it there, so that it only has to fall about 0.15 V to turn M2 back on. I_p is the mirror image, with two 85/20 um PMOS units, an NMOS steering sink of 15 uA switched by a PMOS switch, and a native clamp that holds the sink's drain, so that closing the switch cannot pull the switching node below the clamp level, which sits at or above the top of the window.
+Both sources follow the cascode-with-clamp arrangement that *A ΔΣ PLL for 14b 50kSample/s Frequency-to-Digital Conversion of a 10MHz FM Signal* (ISSCC 1998) gives for its negative current source, and I_n now switches its cascode gate as well.
 
-Each cascode gate and each clamp gate comes from a replica of the device it biases, standing on a high-resistance poly resistor that carries 2.5 uA. The switching nodes therefore sit a set drop from their rail when the source is on (0.31 V to 0.38 V for I_n, 0.25 V to 0.30 V for I_p across the corners) and a larger one when it is off (0.46 V to 0.51 V and 0.35 V to 0.44 V), whatever the thresholds do over process and temperature. The I_n replica is drawn at minimum width, six times the current density of its cascode, which makes the I_n drop grow with temperature, where the mirror needs the extra drain voltage most. The window of the integrating node is 0.475 V to 0.738 V at 1.2 V, and the on-state drops keep both cascodes saturated over the whole window. At 85 °C little margin is left for turning them off at the window edges, as the off-state row shows.
+For I_n, four 20/20 um NMOS units M1 sink 20 uA into the node mid. A shield cascode M3 (40/0.5 um, gate vcn) sits between mid and the switching node sn, so that mid, which carries M1's large drain capacitance, stays where it is when the source switches. The cascode M2 (20/0.5 um) connects sn to vint. Its gate gn is at the line vcs while I_n is on and at vss while it is off, so M2 is off whatever sn and vint do, and I_n leaks about 0.5 pA into vint while off. While ``dn`` is low, a PMOS steering source of 25 uA feeds sn through the steering switch and the clamp CL, an NMOS of M2's kind and 1.15 times its width with its gate on vcs. The clamp therefore holds sn a few millivolts above M2's on-level, and the clamp sits behind the switch, so it feeds sn nothing while I_n is on.
+
+The two switches are sequenced inside the cell. dn passes three inverters (a, b, c). gn is a NAND of a and c whose pull-ups run from vcs, and the steering switch's gate is a NOR of a and c. At turn-on gn therefore rises two gate delays before the steering leaves, and at turn-off the steering returns two gate delays before gn falls. While both M2 and CL conduct, sn sits about n U_T ln 2 above M2's on-level, and it falls that far when the steering leaves.
+
+Each cascode gate comes from a replica of the device it biases, standing on a high-resistance poly resistor that carries 2.5 uA (MCB for vcn, MCS for vcs). vcs is not taken from its replica directly. A two-stage buffer (NMOS pair, PMOS mirror, 60/0.5 um PMOS pass device, 6 uA sink, 1 pF MIM Miller capacitor, 5 pF of MOS decoupling) copies the replica level onto vcs, because each turn-on takes M2's gate charge from that line. I_p is unchanged in this release. Its cascode gate is fixed, and a native clamp on its own replica line holds the steering sink's drain.
 
 Measured figures
 ----------------
 
-The figures come from ``signoff run signoff/fdc_frontend.toml`` on commit e3be41b, on the extracted netlist of the layout. Limits are the specification's, except for the I_p, off-state and ibias rows, which the project added after the second reading of the architecture.
+The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit a0355d7, on the extracted netlist of the layout (``signoff run signoff/fdc_frontend.toml``). The 1.08 V rows are 40 mismatch samples with fixed seeds at each of the two corners. The istep figures are split by edge from that run's logs. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -48,68 +52,73 @@ The figures come from ``signoff run signoff/fdc_frontend.toml`` on commit e3be41
    * - Figure
      - Limit
      - Corners
-     - Measured (worst first)
+     - Measured
      - Status
    * - Row 1: I_n over the window
      - 16 uA to 24 uA
-     - tt, ss, ff at -40 °C and 85 °C, 1.2 V
-     - 18.51 uA (ff_hot) to 19.69 uA
+     - five 1.2 V corners
+     - 17.53 uA (ff_hot) to 19.23 uA
      - met
-   * - Row 2: settling to 1 %
+   * - Row 2: settling to 1 %, dn rising
      - 6 ns
-     - tt
-     - 5.76 ns
-     - met
-   * -
-     -
-     - ss_cold, ff_cold
-     - 4.00 ns, 5.62 ns
-     - met
-   * -
-     -
-     - ss_hot, ff_hot
-     - 6.62 ns, 8.93 ns
+     - five 1.2 V corners
+     - 7.21 ns (ss_cold) to 11.29 ns (ff_hot)
      - not met
+   * - Row 2: settling, dn falling
+     - 6 ns
+     - five 1.2 V corners
+     - 1.69 ns (ff_cold) to 5.90 ns (ss_hot)
+     - met
+   * - Row 2: settling, up rising and falling
+     - 6 ns
+     - five 1.2 V corners
+     - 3.76 ns to 8.93 ns (up rising, ff_hot)
+     - not met at ss_hot and ff_hot
    * - Row 2: overshoot
      - 2 %
-     - all five 1.2 V corners
-     - 0.65 % (ss_cold)
+     - five 1.2 V corners, every edge
+     - 0.60 % (dn falling, ff_cold)
      - met
    * - Row 6: I_n, 40 samples each
      - 16 uA to 24 uA
      - ss at -40 °C and 85 °C, 1.08 V
-     - 18.25 uA to 20.27 uA
+     - 17.87 uA to 19.91 uA
      - met
-   * - Row 6: settling, 40 samples each
+   * - Row 6: settling, dn rising
      - 6 ns
-     - ss_1v08_cold
-     - 5.91 ns
-     - met
-   * -
-     -
-     - ss_1v08_hot
-     - 9.45 ns, 232 of 480 values over the limit
+     - ss_1v08_cold, ss_1v08_hot
+     - 9.55 ns, 14.18 ns
      - not met
+   * - Row 6: settling, dn falling
+     - 6 ns
+     - ss_1v08_cold, ss_1v08_hot
+     - 3.86 ns, 8.53 ns
+     - not met at 85 °C
+   * - Row 6: settling, up edges
+     - 6 ns
+     - ss_1v08_cold, ss_1v08_hot
+     - 4.49 ns, 7.50 ns
+     - not met at 85 °C
    * - Row 6: overshoot, 40 samples each
      - 2 %
-     - ss_1v08_hot
-     - 0.29 %
+     - ss at -40 °C and 85 °C, 1.08 V
+     - 0.04 %
      - met
-   * -
-     -
-     - ss_1v08_cold
-     - 3.16 %, 14 of 480 values over the limit, all as I_n turns off at the window bottom
-     - not met
    * - I_p over the window
      - 8 uA to 12 uA
-     - all seven corners
-     - 8.18 uA (ff_hot) to 13.17 uA (ss_1v08_hot, window bottom)
-     - not met (stretch)
+     - all seven corners, 40 samples at 1.08 V
+     - 9.42 uA to 9.92 uA
+     - met
    * - Off-state current into vint
      - ±0.2 uA
-     - all seven corners
-     - -1.09 uA (ff_hot) to 3.72 uA (ss_1v08_hot, window bottom)
-     - not met (stretch)
+     - five 1.2 V corners
+     - 0.10 uA to 0.71 uA (ss_hot)
+     - not met
+   * -
+     -
+     - 40 samples at 1.08 V
+     - -0.57 uA to 1.32 uA (ss_1v08_hot)
+     - not met
    * - ibias below vdd
      - at least 0.2 V
      - all seven corners, 40 samples at 1.08 V
@@ -118,13 +127,30 @@ The figures come from ``signoff run signoff/fdc_frontend.toml`` on commit e3be41
    * - Area
      - 20,000 um² (stretch)
      - bounding box
-     - 23,691 um²
+     - 29,693 um²
      - not met (stretch)
 
-Settling misses its limit at 85 °C only. The mirror units are large for the matching of row 3, and near 0.3 V of drain voltage their own drain capacitance is comparable with everything else on the switching node, so the node settles more slowly as the temperature rises. At the window bottom at 85 °C, the clamped I_n switching node sits above vint and part of the I_n steering current flows into vint while I_n is off, which is what the I_p and off-state rows show there. *Design review findings*, section *What the simulations changed*, gives the trade and the arrangements tried.
+The I_n turn-on misses its limit everywhere on the layout, while the schematic settles in 3.3 ns to 5.2 ns. The difference is the drain of the clamp, q, and the steering node ps. Both carry junction and wiring capacitance after extraction (q about 16 fF of wiring plus the drains of SW and CL). While I_n is off, q sits near vdd. When the steering switch opens, CL keeps conducting until q has fallen to sn, so q's charge flows into sn for about 3 ns and I_n stays near 45 % of its value that long. When the switch closes again, ps and q recharge from vdd and the surge lifts sn towards vint while M2 is still on. At the window bottom this gave 5 % overshoot at the I_n turn-off at ss, 85 °C until the on-level of sn was moved 15 mV lower. Switching CL's gate together with the steering switch, so that q keeps its charge, is the next change to try.
+
+The off-state current is all the present I_p source's, whose cascode gate is still fixed. I_n's share is about 0.5 pA in schematic runs. The I_p edges and their corner spread are those of the unchanged I_p source, which also moves with each I_n edge through vbp (*Design review findings*, finding 22).
+
+The compliance bench also prints ``clamp_n_ua`` and ``clamp_p_ua``, which bound the clamp currents into the switching nodes while their sources are on (positive into the node):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Figure
+     - Measured
+     - Note
+   * - clamp_n_ua
+     - 0.01 nA to 0.02 uA, except 0.98 uA at ff_hot
+     - the supply current of a copy of fdc_isrc_n with dn high, so it includes the leakage of the sequencing logic. At ff, 85 °C that leakage dominates; the steering switch's own leakage into sn was 18 nA there in a schematic run.
+   * - clamp_p_ua
+     - at most 3.1 nA
+     - a copy of fdc_isrc_p with its mirror off, its vint pin held at the switching node's on-level
 
 Notes on the figures:
 
-- Every figure above was measured on the extracted netlist by that sign-off run, with the istep and compliance benches (``benches/``). The 1.08 V rows are 40 mismatch samples with fixed seeds at each of the two corners.
-- settle_ns is the time from the 50 % point of the control edge at the block's pin until the current into vint stays within 1 % of the step of its value at the end of a 25 ns window. overshoot_pct is the excursion past that value, in the direction of the step, as a share of the step.
-- The off-state current is the current into vint with both sources off. Its ±0.2 uA bound (1 % of I_n) and the I_p row are printed as stretch rows until the sources meet them.
+- settle_ns is the time from the 50 % point of the control edge at the block's pin until the current into vint stays within 1 % of the step of its value at the end of a 25 ns window. overshoot_pct is the excursion past that value, in the direction of the step, as a share of the step. istep runs three dn pulses (25 ns) and up pulses (12.5 ns) at the 50 ns carry interval before the measured edges.
+- The off-state current is the current into vint with both sources off, at five points of the window.
