@@ -96,7 +96,7 @@ Second review
    * - 2
      - No row limits I_p over the window, or the off-state current of either source.
      - The compliance bench prints ip_ua and off_ua at every point. The configuration holds I_p to 8 uA to 12 uA and the off-state current to ±0.2 uA, at every corner and in the 1.08 V samples.
-     - open: both rows are printed as stretch rows and listed in the open items. At the window bottom at 85 °C the I_n steering excess leaks into vint (I_p reads up to 13.2 uA and the off-state current up to 3.7 uA there).
+     - partly: the locked specification now holds both as rows. With I_n's cascode gate switched, I_p reads 9.42 uA to 9.92 uA everywhere (met), and the off-state current, 0.71 uA at the 1.2 V corners and 1.32 uA in the 1.08 V samples, is the unchanged I_p source's leak (open until its gate is switched).
    * - 3
      - Write enable is not latched, and a pattern that writes in every cycle never tests it.
      - we will be latched like the address, and the pattern test will change the write inputs just after wclk rises and include idle cycles whose rows must keep their data. The rule stands in the pending row of the register file.
