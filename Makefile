@@ -18,7 +18,7 @@ setup:
 
 sizes: build/sizes.tcl
 
-build/sizes.tcl: sizing/sizing.tcl sizing/design.tcl sizing/test_cells.tcl $(wildcard sch/*.spice.in)
+build/sizes.tcl: sizing/sizing.tcl sizing/design.tcl sizing/devices.tcl sizing/test_cells.tcl $(wildcard sch/*.spice.in)
 	tclsh sizing/sizing.tcl build
 
 layout: build/gds/fdc_frontend.gds $(TESTCELLS:%=build/gds/%.gds)
