@@ -51,7 +51,7 @@ First review
      - The sign-off run does not fit 60 minutes on 2 cores.
      - medium
      - Timed benches, short istep windows, CI prints the elapsed time.
-     - covered: CI prints the sign-off time. The whole sign-off run with its faults took 380 s on 8 cores (commit e3be41b).
+     - covered: CI prints the sign-off time. The whole sign-off run with its faults took 920 s on 8 cores (CI on commit a0355d7, with the istep preamble), against 380 s before the preamble (commit e3be41b).
    * - 8
      - Removing the clamp gives delay rather than overshoot, and the bias line recovers slowly.
      - medium
@@ -275,7 +275,7 @@ Faults
      - Result
    * - clamp_removed
      - The patch removes the I_n clamp CL. Nothing then holds sn while I_n is off, because M2's gate is at vss, so M1 drains sn through the shield towards vss. At the next turn-on M2 refills sn and mid from vint, about C_sn times the on-level within a nanosecond, a current spike far past the final value. The fault is aimed at row 2 overshoot at the I_n turn-on. A single-corner istep run at tt read 653 % to 669 % on the patched copy against 0.006 % on the design.
-     - caught: see the sign-off run named in *fdc_frontend*, section *Measured figures*.
+     - caught: the overshoot row fails on the patched copy and passes on the design (sign-off run in CI on commit a0355d7).
    * - cascode_quartered
      - The patch draws M2 of I_n at a quarter of its width and leaves the replicas and the clamp at full width. M2 then needs n U_T ln 4, about 45 mV, more gate voltage, so while I_n is on sn sits that much under the clamp level, and its swing when the steering leaves grows from n U_T ln 2 to n U_T ln 5. I_n itself is set by M1 and the shield and hardly moves. A single-corner istep run at tt settled the I_n turn-on in 13.7 ns to 14.2 ns on the patched copy against 9.6 ns to 10.1 ns on the same layout. The fault is aimed at row 2 settling.
      - not caught: row 2 settling already misses its limit at every corner on the design as built, so the fault cannot turn it from pass to fail. Listed in the open items.
