@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture of the front end was reviewed once before any design work, and the review found twelve faults in it. A second reading of the architecture added four cases. After the first cells were measured, the plan's switched sources were rewritten with switched cascode gates and read again, which gave findings 13 to 17. The I_n source built from that plan was then changed once more (a shield cascode under the switching node, a clamp of the cascode's own kind on the buffered gate line), and that change had a reading of its own, findings 18 to 25. This page keeps, for each of them, the case that fails, how severe it is, what was changed, and the test or run that now covers it. Where the covering test belongs to a later step of the work, the step is named.
+The architecture of the front end was reviewed once before any design work, and the review found twelve faults in it. A second reading of the architecture added four cases. After the first cells were measured, the architecture's switched sources were rewritten with switched cascode gates and read again, which gave findings 13 to 17. The I_n source built from it was then changed once more (a shield cascode under the switching node, a clamp of the cascode's own kind on the buffered gate line), and that change had a reading of its own, findings 18 to 25. This page keeps, for each of them, the case that fails, how severe it is, what was changed, and the test or run that now covers it. Where the covering test belongs to a later step of the work, the step is named.
 
 Status words: *covered* means a check in this repository runs the case on every sign-off run, *open* means the case is measured but not met, and *later* means the part that the case tests is not built yet.
 
@@ -119,7 +119,7 @@ Switched cascode gates
      - Fix
      - Covered by
    * - 13
-     - With the plan's fixed-gate cascode, I_n turn-on took 6.3 ns in the worst sample at ss, 85 °C, 1.08 V, and I_p about twice as long, because the switching node falls its gap with the time constant C_sn n U_T / I.
+     - With the architecture's fixed-gate cascode, I_n turn-on took 6.3 ns in the worst sample at ss, 85 °C, 1.08 V, and I_p about twice as long, because the switching node falls its gap with the time constant C_sn n U_T / I.
      - high
      - M2's gate is switched, and a shield cascode M3 now sits between M1 and the switching node, so that M1's drain (with its 1 pF to 3 pF near saturation) no longer moves. The sizing table budgets the settling in time at ss, 85 °C, 1.08 V and prints the limit it puts on C_sn and on the node swing.
      - covered for I_n: istep at every corner and sample, and the settling lines of ``sizing/sizing.tcl``. I_p: step 2 of the work (next issue).
@@ -147,7 +147,7 @@ Switched cascode gates
 Reading of the shielded I_n source
 ----------------------------------
 
-The shield cascode, the clamp on vcs and the vcs buffer change the plan's switched source, so the change was read once more by a reviewer who had only the specification and the changed design. The reviewer ran the schematic netlists of fdc_bias and fdc_isrc_n on the kit's models at the seven corners, 40 mismatch samples at the 1.08 V corners, and reasoned the rest by hand. Findings 18 to 25 are that reading. The figures in the second column are the reviewer's, on the design as it then stood (CL 20/0.5, vcs sink 12/20, pass device 20/0.5, pair 1/2).
+The shield cascode, the clamp on vcs and the vcs buffer change the architecture's switched source, so the change was read once more by a reviewer who had only the specification and the changed design. The reviewer ran the schematic netlists of fdc_bias and fdc_isrc_n on the kit's models at the seven corners, 40 mismatch samples at the 1.08 V corners, and reasoned the rest by hand. Findings 18 to 25 are that reading. The figures in the second column are the reviewer's, on the design as it then stood (CL 20/0.5, vcs sink 12/20, pass device 20/0.5, pair 1/2).
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ The shield cascode, the clamp on vcs and the vcs buffer change the plan's switch
      - Not fixed here. RCB's drop falls at the low-resistance corner while M1 needs more drain voltage when hot.
      - later: step 3 (ratio bench, row 3) with the tracking vcn of finding 19.
    * - 21
-     - The vcs buffer is stable (54° to 77° of phase margin) but slow (unity gain near 1 MHz). Each turn-on dips vcs by 9 mV, and at ss, -40 °C, 1.08 V its output conductance was 0.42 mS, under the plan's 0.5 mS, because PCS and the pass device ran out of headroom.
+     - The vcs buffer is stable (54° to 77° of phase margin) but slow (unity gain near 1 MHz). Each turn-on dips vcs by 9 mV, and at ss, -40 °C, 1.08 V its output conductance was 0.42 mS, under the architecture's 0.5 mS, because PCS and the pass device ran out of headroom.
      - medium
      - The pass device is 60/0.5 and the sink 6 uA. The output conductance is now 0.72 mS at ss, -40 °C, 1.08 V and 0.61 mS or more at every other corner (schematic, 2 uA step load).
      - partly: the recovery time is unchanged, and the sizing table's hand value of the conductance at that corner reads low because its vcs estimate ignores PCS in triode.
@@ -192,7 +192,7 @@ The shield cascode, the clamp on vcs and the vcs buffer change the plan's switch
      - The sizing table had no term for the mid kick, and it flagged a gap sign and a sequencing margin that did not fail in simulation, because the overlap lift keeps sn above its on-level when the steering leaves.
      - low
      - The settling line counts mid's recovery through the shield.
-     - partly: the gap and sequencing lines stay as hand checks of the plan's rules.
+     - partly: the gap and sequencing lines stay as hand checks of the architecture's rules.
    * - 25
      - Cost: 4 uA more supply current and 1,470 um² more gate and MIM area, on a front end already past its area stretch row.
      - low
@@ -248,7 +248,7 @@ With M2's gate switched to vss while I_n is off, M2 is off whatever sn and vint 
 
    * - Arrangement
      - Result
-   * - M1 drains into sn as in the plan, clamp of M2's kind on the cascode line at 1.5 times its width
+   * - M1 drains into sn as in the architecture, clamp of M2's kind on the cascode line at 1.5 times its width
      - 9.6 ns to 21 ns. M1's drain capacitance near saturation is 0.95 pF at 0.3 V and 3.4 pF at 0.2 V (tt, from an ac run of the 80/20 um device), so the node term alone fills the budget.
    * - a shield cascode of 80/4 um between M1 and sn
      - 13 ns to 21 ns. The long shield has too little drain voltage and brings its own capacitance near saturation onto sn.
