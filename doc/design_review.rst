@@ -162,7 +162,7 @@ The shield cascode, the clamp on vcs and the vcs buffer change the architecture'
      - Turn-on settling at ss, 85 °C, 1.08 V, window bottom failed in 2 of 40 samples (6.32 ns, 6.25 ns). The time tracked the shield's saturation margin (27 mV to 30 mV in the failing samples), because sn's swing pushes mid through a near-triode shield and mid recovers slowly through M1's drain capacitance.
      - high
      - The replica drops were moved so that sn sits higher and mid no lower, the vcs sink was doubled and the buffer pair enlarged.
-     - open: the schematic worst of 20 samples there is 6.08 ns without the I_p source. The sign-off figures are in *fdc_frontend*, section *Measured figures*.
+     - open: with the levels as they now stand (sn was later moved 15 mV lower again, for the turn-off overshoot), the schematic worst of 20 samples there is 7.00 ns without the I_p source. The sign-off figures are in *fdc_frontend*, section *Measured figures*.
    * - 19
      - At 1.08 V the stack M1 + M3 + M2 does not fit the 0.428 V window bottom over mismatch: M2 runs 4 mV to 24 mV below its saturation voltage in every sample at 85 °C.
      - high
@@ -259,7 +259,7 @@ With M2's gate switched to vss while I_n is off, M2 is off whatever sn and vint 
    * - the same with the present I_p source connected
      - 5.6 ns to 8.6 ns at the hot corners: each I_n edge moves vbp and vbn, which moves the present I_p source (finding 22)
    * - kept: clamp at 1.15 times M2 for a gap over three sigma, replica drops moved to give the shield more drain voltage, vcs pass device 60/0.5 um and sink 6 uA
-     - 3.3 ns to 5.2 ns over the corners, worst of 20 samples at ss, 85 °C, 1.08 V, window bottom 6.08 ns; turn-off 1.0 ns to 2.3 ns; overshoot under 1 %
+     - 3.3 ns to 5.2 ns over the corners, worst of 20 samples at ss, 85 °C, 1.08 V, window bottom 6.08 ns; turn-off 1.0 ns to 2.3 ns; overshoot under 1 %. With the wider logic and sn 15 mV lower (below), 3.6 ns to 5.8 ns, turn-off 0.7 ns to 1.5 ns, and 7.00 ns in the worst of 20 samples
 
 The schematic netlists carry no junction capacitance, and the layout changed the picture. On the extracted netlist the sequencing logic first opened the steering switch 4 ns after dn at tt, because its small devices drove 20 fF to 30 fF of wiring each, so the logic was widened (2 ns). The I_n turn-on then still took 7.2 ns to 11.3 ns over the 1.2 V corners: the clamp's drain q, charged near vdd while I_n is off, empties through the clamp into sn for about 3 ns after the switch opens. At the turn-off the same node and ps recharge through the clamp, which lifted sn towards vint and gave 5.2 % overshoot at ss, 85 °C at the window bottom, so the on-level was moved 15 mV lower (RCS 20 um). A shorter steering source (21/1 um) cut that overshoot to 1.3 % but gave the unchanged I_p source 4.3 % overshoot at its turn-off, so it was not kept. These figures are from ``signoff sim`` runs of istep on the extracted layout. Switching the clamp's gate with the steering switch, so that q keeps its charge, is the next arrangement to try.
 

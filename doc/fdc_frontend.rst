@@ -130,7 +130,7 @@ The figures come from the sign-off run that ``.ci/run`` made on a clean clone of
      - 29,693 um²
      - not met (stretch)
 
-The I_n turn-on misses its limit everywhere on the layout, while the schematic settles in 3.3 ns to 5.2 ns. The difference is the drain of the clamp, q, and the steering node ps. Both carry junction and wiring capacitance after extraction (q about 16 fF of wiring plus the drains of SW and CL). While I_n is off, q sits near vdd. When the steering switch opens, CL keeps conducting until q has fallen to sn, so q's charge flows into sn for about 3 ns and I_n stays near 45 % of its value that long. When the switch closes again, ps and q recharge from vdd and the surge lifts sn towards vint while M2 is still on. At the window bottom this gave 5 % overshoot at the I_n turn-off at ss, 85 °C until the on-level of sn was moved 15 mV lower. Switching CL's gate together with the steering switch, so that q keeps its charge, is the next change to try.
+The I_n turn-on misses its limit everywhere on the layout, while the schematic of fdc_bias and fdc_isrc_n alone settles in 3.6 ns to 5.8 ns over the corners (7.0 ns in the worst of 20 samples at ss, 85 °C, 1.08 V). The difference is the drain of the clamp, q, and the steering node ps. Both carry junction and wiring capacitance after extraction (q about 16 fF of wiring plus the drains of SW and CL). While I_n is off, q sits near vdd. When the steering switch opens, CL keeps conducting until q has fallen to sn, so q's charge flows into sn for about 3 ns and I_n stays near 45 % of its value that long. When the switch closes again, ps and q recharge from vdd and the surge lifts sn towards vint while M2 is still on. At the window bottom this gave 5 % overshoot at the I_n turn-off at ss, 85 °C until the on-level of sn was moved 15 mV lower. Switching CL's gate together with the steering switch, so that q keeps its charge, is the next change to try.
 
 The off-state current is all the present I_p source's, whose cascode gate is still fixed. I_n's share is about 0.5 pA in schematic runs. The I_p edges and their corner spread are those of the unchanged I_p source, which also moves with each I_n edge through vbp (*Design review findings*, finding 22).
 
