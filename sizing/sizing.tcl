@@ -465,15 +465,11 @@ proc sizing::row {name value limit unit sense} {
 }
 
 proc sizing::tightest {rows} {
-    set worst {}
-    foreach row $rows {
+    set rooms [lmap row $rows {
         if {[dict get $row sense] ne "room"} continue
-        set margin [expr {[dict get $row value] - [dict get $row limit]}]
-        if {$worst eq "" || $margin < [dict get $worst margin]} {
-            set worst [dict merge $row [dict create margin $margin]]
-        }
-    }
-    return $worst
+        dict merge $row [dict create margin [expr {[dict get $row value] - [dict get $row limit]}]]
+    }]
+    return [least $rooms margin]
 }
 
 proc sizing::ratio {device} {
