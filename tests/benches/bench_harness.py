@@ -64,7 +64,6 @@ def read_figures(stdout, stderr="", returncode=0, expected=None):
 def run_bench(bench, stand_ins, folder, vdd=1.2, params=None):
     folder = Path(folder) / bench
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "deck.sp").write_text(compose(bench, stand_ins, vdd, params))
 
     # Keep stdout and stderr apart: merged through one pipe, a message can land inside a printed number.
