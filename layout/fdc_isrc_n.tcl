@@ -19,13 +19,13 @@ ml::run [info script] fdc_isrc_n {
         -cascode [ml::fingers $sizes m2 6 1] \
         -steer [ml::fingers $sizes ms 8.5] \
         -switch [ml::fingers $sizes sw 10] \
-        -clamp [ml::fingers $sizes cl 6 1] \
+        -clamp [ml::fingers $sizes cl 10] \
+        -dummy [ml::fingers $sizes dm 10] \
         -inverter_p [ml::size $sizes ivp] -inverter_n [ml::size $sizes ivn] \
         -delay_p [ml::size $sizes dlp] -delay_n [ml::size $sizes dln] \
         -gate_up [ml::size $sizes gpu] -gate_down [ml::size $sizes gpd] \
-        -steer_up [ml::size $sizes spu] -steer_down [ml::size $sizes spd] \
         -left 88 -right 46 -rise -1.74 \
-        -slots {vbp vbn vcn vcs {} {} sn c q gn st a b vss vint vdd {} dn ps gx}]
+        -slots {vbp vbn vcn vcs {} {} sn c q gn sd a b vss vint vdd {} dn ps gx}]
 
     set ml::outline [dict get $source outline]
     set index 0

@@ -12,7 +12,7 @@ ml::run [info script] test_switched_source_n {
         -inverter_p [ml::size $sizes tssnivp] -inverter_n [ml::size $sizes tssnivn] \
         -delay_p [ml::size $sizes tssndlp] -delay_n [ml::size $sizes tssndln] \
         -gate_up [ml::size $sizes tssngpu] -gate_down [ml::size $sizes tssngpd] \
-        -steer_up [ml::size $sizes tssnspu] -steer_down [ml::size $sizes tssnspd]]
+        -dummy [ml::fingers $sizes tssndm 10]]
 
     set index 0
     foreach net [dict get $source ports] {

@@ -11,7 +11,7 @@ ml::run [info script] test_switched_source_p {
         -inverter_p [ml::size $sizes tsspivp] -inverter_n [ml::size $sizes tsspivn] \
         -delay_p [ml::size $sizes tsspdlp] -delay_n [ml::size $sizes tsspdln] \
         -gate_up [ml::size $sizes tsspgpu] -gate_down [ml::size $sizes tsspgpd] \
-        -steer_up [ml::size $sizes tsspspu] -steer_down [ml::size $sizes tsspspd]]
+        -dummy [ml::fingers $sizes tsspdm 10]]
 
     set index 0
     foreach net [dict get $source ports] {

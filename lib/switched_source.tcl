@@ -1,5 +1,5 @@
 proc ml::switched_source {args} {
-    set logic {inverter_p inverter_n delay_p delay_n gate_up gate_down steer_up steer_down}
+    set logic {dummy inverter_p inverter_n delay_p delay_n gate_up gate_down}
     set spec {
         {polarity choice {n p}}
         {mirror raw {}}
@@ -26,8 +26,12 @@ proc ml::switched_source {args} {
 
     # The logic roles come all together.  With them the cascode gate is
     # switched, and either polarity takes the same steering branch, mirrored:
-    # the switch sits between the steering device and q, and the clamp is a
-    # copy of the cascode with its gate on the switched gate's line.
+    # the clamp, a follower on the switched gate's line, takes the steering
+    # current from its drain and passes it from its source q through the
+    # switch into the switching node.  c, the last of the delay chain, drives
+    # the switch, and an inverter of c drives the dummy, a device of half the
+    # switch's width with both ends on the switching node, which takes back
+    # the charge that the switch's gate edge puts there.
     set given [lmap role $logic {if {[dict get $o $role] eq ""} continue; set role}]
     set switched [expr {[llength $given] > 0}]
     if {$switched} {
@@ -46,20 +50,19 @@ proc ml::switched_source {args} {
         if {$switched} {
             set gate gn
             set roles {
-                clamp      {{nfet_01v8_lvt vcs sn q}}
+                clamp      {{nfet_01v8_lvt vcs q ps}}
                 steer      {{pfet_01v8_lvt vbp vdd ps}}
-                switch     {{pfet_01v8_lvt st ps q}}
-                inverter_p {{pfet_01v8_lvt dn vdd a}}
-                inverter_n {{nfet_01v8_lvt dn vss a}}
+                switch     {{nfet_01v8_lvt c sn q}}
+                dummy      {{nfet_01v8_lvt sd sn sn}}
+                inverter_p {{pfet_01v8_lvt dn vdd a} {pfet_01v8_lvt c vdd sd}}
+                inverter_n {{nfet_01v8_lvt dn vss a} {nfet_01v8_lvt c vss sd}}
                 delay_p    {{pfet_01v8_lvt a vdd b} {pfet_01v8_lvt b vdd c}}
                 delay_n    {{nfet_01v8_lvt a vss b} {nfet_01v8_lvt b vss c}}
                 gate_up    {{pfet_01v8_lvt a vcs gn} {pfet_01v8_lvt c vcs gn}}
                 gate_down  {{nfet_01v8_lvt a gx gn} {nfet_01v8_lvt c vss gx}}
-                steer_up   {{pfet_01v8_lvt a vdd sx} {pfet_01v8_lvt c sx st}}
-                steer_down {{nfet_01v8_lvt a vss st} {nfet_01v8_lvt c vss st}}
             }
             set ports {vdd vss vbn vcn vcs vbp dn vint}
-            set inner {sn ps q st gn a b c gx sx}
+            set inner {sn ps q gn a b c gx sd}
         } else {
             set gate vcn
             set roles {
@@ -76,20 +79,19 @@ proc ml::switched_source {args} {
         if {$switched} {
             set gate gp
             set roles {
-                switch     {{nfet_01v8_lvt st ns q}}
+                clamp      {{pfet_01v8_lvt vcsp q ns}}
                 steer      {{nfet_01v8_lvt vbn vss ns}}
-                clamp      {{pfet_01v8_lvt vcsp snp q}}
-                inverter_p {{pfet_01v8_lvt up vdd a}}
-                inverter_n {{nfet_01v8_lvt up vss a}}
+                switch     {{pfet_01v8_lvt sd snp q}}
+                dummy      {{pfet_01v8_lvt c snp snp}}
+                inverter_p {{pfet_01v8_lvt up vdd a} {pfet_01v8_lvt c vdd sd}}
+                inverter_n {{nfet_01v8_lvt up vss a} {nfet_01v8_lvt c vss sd}}
                 delay_p    {{pfet_01v8_lvt a vdd b} {pfet_01v8_lvt b vdd c}}
                 delay_n    {{nfet_01v8_lvt a vss b} {nfet_01v8_lvt b vss c}}
                 gate_up    {{pfet_01v8_lvt a gx gp} {pfet_01v8_lvt c vdd gx}}
                 gate_down  {{nfet_01v8_lvt a vcsp gp} {nfet_01v8_lvt c vcsp gp}}
-                steer_up   {{pfet_01v8_lvt a vdd st} {pfet_01v8_lvt c vdd st}}
-                steer_down {{nfet_01v8_lvt a vss sx} {nfet_01v8_lvt c sx st}}
             }
             set ports {vdd vss vbp vcp vcsp vbn up vint}
-            set inner {snp ns q st gp a b c gx sx}
+            set inner {snp ns q gp a b c gx sd}
         } else {
             set gate vcp
             set roles {
@@ -162,7 +164,7 @@ proc ml::switched_source {args} {
             if {$role eq "steer"} {
                 lappend item bottom
             }
-            if {$switched && $role in {clamp switch steer}} {
+            if {$switched && $role in {dummy switch clamp steer}} {
                 dict set leads $role $item
             } else {
                 dict lappend right [string index $kind 0] $item
@@ -175,9 +177,11 @@ proc ml::switched_source {args} {
 
     # Devices with more local nets go first, next to the trunks, and of
     # those the narrower first.  On tracks the devices of the current path
-    # lead instead: the cascode, then the clamp, which share sn, and the
-    # switch, then the steering device, which share the steering node.  sn
-    # and q then start on the bottom shelves whatever the widths.  The logic
+    # lead instead, in the order of the current path: the cascode, the dummy
+    # and the switch, which share sn, then the clamp, which shares q with the
+    # switch, and the steering device, which shares the steering node with
+    # the clamp.  sn and q then start on the bottom shelves whatever the
+    # widths.  The logic
     # follows, tallest first, so that the short devices fill the shelves
     # after it.
     dict for {group items} $right {
@@ -193,7 +197,7 @@ proc ml::switched_source {args} {
             set counted [lsort -real -index 1 $counted]
             set counted [lsort -integer -decreasing -index 0 $counted]
         }
-        set first [lmap role {cascode clamp switch steer} {
+        set first [lmap role {cascode dummy switch clamp steer} {
             if {![dict exists $leads $role] || [string index [lindex [dict get $leads $role] 0] 0] ne $group} continue
             dict get $leads $role
         }]

@@ -55,7 +55,7 @@ proc sizing::round5 {x} {
 proc sizing::sizes {design} {
     foreach key {ibias_ua in_units ip_units unit_n unit_p branch_share steer_n_ratio steer_p_ratio steer_l
                  shield_n cascode_n cascode_p offset_shield offset_n offset_p clamp_ratio_p switch_n switch_p
-                 clamp_n clamp_p decap decap_buffer gate_up_n gate_down_n steer_up_n steer_down_n inverter delay
+                 dummy_n clamp_n clamp_p decap decap_buffer gate_up_n gate_down_n inverter delay
                  buffer_tail buffer_pair buffer_load buffer_pass buffer_sink buffer_miller} {
         if {![dict exists $design $key]} { fail "design choice '$key' is missing" }
     }
@@ -96,12 +96,11 @@ proc sizing::sizes {design} {
     foreach {name key kind} {
         m3 shield_n nfet_01v8_lvt
         m2 cascode_n nfet_01v8_lvt   m2p cascode_p pfet_01v8_lvt
-        sw switch_n pfet_01v8_lvt   swp switch_p pfet_01v8_lvt
+        sw switch_n nfet_01v8_lvt   swp switch_p pfet_01v8_lvt   dm dummy_n nfet_01v8_lvt
         cl clamp_n nfet_01v8_lvt   clp clamp_p nfet_03v3_nvt
         ccn decap nfet_01v8_lvt   ccs decap_buffer nfet_01v8_lvt   ccr decap nfet_01v8_lvt
         ccp decap pfet_01v8_lvt   cclp decap pfet_01v8_lvt
         gpu gate_up_n pfet_01v8_lvt   gpd gate_down_n nfet_01v8_lvt
-        spu steer_up_n pfet_01v8_lvt   spd steer_down_n nfet_01v8_lvt
         bt buffer_tail nfet_01v8_lvt   bin buffer_pair nfet_01v8_lvt   bld buffer_load pfet_01v8_lvt
         bp buffer_pass pfet_01v8_lvt   bs buffer_sink nfet_01v8_lvt   cc buffer_miller cap_mim_m3_1
     } {
@@ -529,7 +528,7 @@ proc sizing::bias {sizes design corner kit} {
         dict set op $name [operating [dict get $model $name] $device $id]
     }
     dict set op reference [operating [dict get $model p0] [dict get $sizes p0] $iref]
-    foreach name {ivn ivp dln dlp gpu gpd spu spd} {
+    foreach name {ivn ivp dln dlp gpu gpd dm} {
         set device [dict get $sizes $name]
         dict set model $name [model $corner [dict get $device kind] [dict get $device l]]
     }
@@ -553,23 +552,28 @@ proc sizing::bias {sizes design corner kit} {
     set on_p [expr {$vdd - [follower [expr {$vdd - $vcp}] [dict get $op m2p vgs] [dict get $model m2p body]]}]
     set clamp_p [follower $vclp [dict get $op clp vgs] [dict get $model clp body]]
 
-    # The clamp's drain sits under vdd by the steering source and its switch.
-    set steer [expr {$vdd - [dict get $op ms vdsat]}]
-    set drop_sw [switch_drop [dict get $model sw] [dict get $sizes sw] $in $steer [dict get $op ms vdsat]]
-    set q [expr {$steer - $drop_sw}]
-
     foreach name {m2 m3 bin bld} {
         dict set slope $name [drain_slope $corner [dict get $sizes $name kind] [dict get $sizes $name l]]
     }
 
-    # M2 and CL follow vcs from their diode gate voltages, corrected for their own drains.
-    set off [drained_follower $vcs [dict get $op cl vgs] [dict get $model cl body] [dict get $slope m2] $q]
+    # CL follows vcs from its diode gate voltage, corrected for its drain, which the steering
+    # source holds just under vdd. SW, on with its gate at vdd and its source on sn, drops CL's
+    # current between q and sn; its drive depends on the level it sets, so a few passes settle it.
+    set steer [expr {$vdd - [dict get $op ms vdsat]}]
+    set q [drained_follower $vcs [dict get $op cl vgs] [dict get $model cl body] [dict get $slope m2] $steer]
+    set drop_sw 0.0
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set off [expr {$q - $drop_sw}]
+        set drop_sw [switch_drop [dict get $model sw] [dict get $sizes sw] $in [expr {$vdd - $off}] $off]
+    }
+    set off [expr {$q - $drop_sw}]
+    set excess_sw [expr {$vdd - $off - [dict get $model sw vt0] - [dict get $model sw body] * $off}]
 
     return [dict create vdd $vdd ut [thermal_voltage [get $corner temp corner]] \
         bottom [expr {$vdd * (26 - 7) / 48.0}] top [expr {$vdd * (26 + 3.5) / 48.0}] \
         current $current model $model op $op \
         vcn $vcn vcs $vcs vcp $vcp vclp $vclp drop_rclp $drop_rclp mid $mid on_p $on_p clamp_p $clamp_p \
-        q $q drop_sw $drop_sw off $off slope $slope]
+        q $q drop_sw $drop_sw excess_sw $excess_sw off $off slope $slope]
 }
 
 # On-level of the switching node with vint at vint.
@@ -586,7 +590,9 @@ proc sizing::node_slope {state} {
     return [expr {1.0 / ([dict get $op m2 gm_id] * (1.0 + [dict get $model m2 body]))}]
 }
 
-# Gap of the clamp level over the on-level, and its sigma from the threshold mismatch of M2 and CL.
+# Gap of the clamp level over the on-level, and its sigma from the threshold mismatch of M2 and
+# CL and, through SW's drop, which moves by drop / (its gate drive over threshold) per volt of
+# threshold, of SW.
 proc sizing::gap {state vint} {
     return [expr {[dict get $state off] - [on_level $state $vint]}]
 }
@@ -595,8 +601,11 @@ proc sizing::gap_sigma {state sizes kit} {
     set avt [get [get $kit avt_mv_um kit] nfet_01v8_lvt "kit avt_mv_um"]
     set m2 [dict get $sizes m2]
     set cl [dict get $sizes cl]
-    set threshold [expr {$avt * 1e-3 * sqrt(1.0 / ([dict get $m2 w] * [dict get $m2 l]) + 1.0 / ([dict get $cl w] * [dict get $cl l]))}]
-    return [expr {$threshold / (1.0 + [dict get $state model m2 body])}]
+    set sw [dict get $sizes sw]
+    set pair [expr {$avt * 1e-3 * sqrt(1.0 / ([dict get $m2 w] * [dict get $m2 l]) + 1.0 / ([dict get $cl w] * [dict get $cl l]))}]
+    set switch [expr {$avt * 1e-3 / sqrt([dict get $sw w] * [dict get $sw l]) \
+        * [dict get $state drop_sw] / [dict get $state excess_sw]}]
+    return [expr {sqrt(($pair / (1.0 + [dict get $state model m2 body])) ** 2 + $switch ** 2)}]
 }
 
 # While M2 and CL both conduct, I_n spreads over (1 + k) times M2's width, and CL takes its
@@ -615,14 +624,15 @@ proc sizing::overlap_swing {state sizes gap} {
 }
 
 # Switching node and shield node capacitances with I_n on and vint at the window bottom, gate
-# shares only. CL's drain has followed sn down, so its whole channel hangs on sn. Junctions and
-# wiring come with the extraction.
+# shares only. SW is off and hangs on sn by its overlap; the dummy is on, so its whole channel
+# and both overlaps do. Junctions and wiring come with the extraction.
 proc sizing::node_capacitance {state sizes kit} {
     dict with state {}
     set m3 [dict get $sizes m3]
     set vds [expr {[on_level $state $bottom] - $mid}]
     return [expr {[channel_capacitance $kit [dict get $sizes m2]] + [overlap_capacitance $kit [dict get $sizes m2]] \
-        + [oxide_capacitance $kit [dict get $sizes cl]] + 2.0 * [overlap_capacitance $kit [dict get $sizes cl]] \
+        + [overlap_capacitance $kit [dict get $sizes sw]] \
+        + [oxide_capacitance $kit [dict get $sizes dm]] + 2.0 * [overlap_capacitance $kit [dict get $sizes dm]] \
         + [drain_capacitance $kit [dict get $model m3] $m3 [dict get $current m3] $vds]}]
 }
 
@@ -634,23 +644,23 @@ proc sizing::shield_capacitance {state sizes kit} {
 }
 
 # Edges of the sequencing logic at one corner. Every node is charged by its driver's
-# saturation current at full gate drive, and a series pair gives half of one device's.
+# saturation current at full gate drive, and a series pair gives half of one device's. c drives
+# SW's gate directly, and the dummy's gate through an inverter of the input inverter's size.
 proc sizing::switching {state sizes kit} {
     dict with state {}
-    foreach name {ivn ivp dln dlp gpu gpd spu spd m2 sw} {
+    foreach name {ivn ivp dln dlp gpu gpd m2 sw} {
         set $name [dict get $sizes $name]
     }
     set gate_a [expr {[gate_capacitance $kit $dlp] + [gate_capacitance $kit $dln] + [gate_capacitance $kit $gpu] \
-        + [gate_capacitance $kit $gpd] + [gate_capacitance $kit $spu] + [gate_capacitance $kit $spd] \
-        + [overlap_capacitance $kit $ivp] + [overlap_capacitance $kit $ivn]}]
+        + [gate_capacitance $kit $gpd] + [overlap_capacitance $kit $ivp] + [overlap_capacitance $kit $ivn]}]
     set gate_b [expr {[gate_capacitance $kit $dlp] + [gate_capacitance $kit $dln] \
         + [overlap_capacitance $kit $dlp] + [overlap_capacitance $kit $dln]}]
-    set gate_c [expr {[gate_capacitance $kit $gpu] + [gate_capacitance $kit $gpd] + [gate_capacitance $kit $spu] \
-        + [gate_capacitance $kit $spd] + [overlap_capacitance $kit $dlp] + [overlap_capacitance $kit $dln]}]
+    set gate_c [expr {[gate_capacitance $kit $gpu] + [gate_capacitance $kit $gpd] + [gate_capacitance $kit $sw] \
+        + [gate_capacitance $kit $ivp] + [gate_capacitance $kit $ivn] \
+        + [overlap_capacitance $kit $dlp] + [overlap_capacitance $kit $dln]}]
     set gate_gn [expr {[gate_capacitance $kit $m2] + 2.0 * [overlap_capacitance $kit $gpu] + [overlap_capacitance $kit $gpd]}]
-    set gate_st [expr {[gate_capacitance $kit $sw] + [overlap_capacitance $kit $spu] + 2.0 * [overlap_capacitance $kit $spd]}]
 
-    foreach name {ivn ivp dln dlp gpd spu spd} {
+    foreach name {ivn ivp dln dlp gpd} {
         set drive($name) [drive_current [dict get $model $name] [set $name] $vdd]
     }
 
@@ -664,15 +674,14 @@ proc sizing::switching {state sizes kit} {
     set c_fall [expr {$gate_c * $vdd / (2.0 * $drive(dln))}]
     set c_rise [expr {$gate_c * $vdd / (2.0 * $drive(dlp))}]
     set gn_fall [expr {$gate_gn * $vcs / 2.0 / ($drive(gpd) / 2.0)}]
-    set st_rise [expr {$gate_st * $vdd / 2.0 / ($drive(spu) / 2.0)}]
 
     # A whole edge counts from a's midpoint, and its driver is fully on only once a has
-    # finished its own swing, about its half-swing delay later.
+    # finished its own swing, about its half-swing delay later. SW opens as c falls through
+    # its midpoint at turn-on, and closes as c rises through it at turn-off, before gn falls.
     set gn_rise [expr {$a_fall + $gate_gn * $vcs / $drive(gpu)}]
-    set st_fall [expr {$a_rise + $gate_st * $vdd / $drive(spd)}]
 
-    return [dict create input $a_fall gate_edge $gn_rise on_delay [expr {$b_rise + $c_fall + $st_rise}] \
-        steer_edge $st_fall off_delay [expr {$b_fall + $c_rise + $gn_fall}]]
+    return [dict create input $a_fall gate_edge $gn_rise on_delay [expr {$b_rise + $c_fall}] \
+        steer_edge [expr {$b_fall + $c_rise}] off_delay [expr {$b_fall + $c_rise + $gn_fall}]]
 }
 
 # M3's conductances with I_n on and vint at the window bottom, where its drain is lowest.
@@ -787,7 +796,7 @@ proc sizing::figures {sizes design cold hot kit counts} {
         "drive of the I_p switch" $clamp_p [list $drive_swp] \
         "headroom M1 under M3" $mid [list [dict get $vdsat m1]] \
         "headroom M3" [expr {$on - $mid}] [list [dict get $vdsat m3]] \
-        "headroom MS + SW + CL" [expr {$vdd - $off}] [list [dict get $vdsat ms] $drop_sw [dict get $vdsat cl]] \
+        "headroom MS + CL + SW" [expr {$vdd - $off}] [list [dict get $vdsat ms] [dict get $vdsat cl] $drop_sw] \
         "headroom GPU on vcs" $vcs [list [dict get $model gpu vt0] [expr {[dict get $model gpu body] * ($vdd - $vcs)}] \
             [dict get $limits overdrive_v]] \
         "headroom BIN + BT" $vcs [list [dict get $op bin vgs] [expr {(1.0 + [dict get $model bin body]) * [dict get $vdsat bt]}]] \
