@@ -12,8 +12,9 @@ Vdn dn 0 0
 Xcopy_bias vdd 0 copy_ibias copy_vbp copy_vcn copy_vcs copy_vcp copy_vclp fdc_bias
 Icopy_ref 0 copy_ibias 5u
 
-* I_n copy on its own supply, dn tied high. Its steering switch is off, so whatever this supply
-* still delivers (switch leakage through the clamp, logic leakage) bounds the clamp current.
+* I_n copy on its own supply, dn tied high. Its switch between the clamp and sn is off, so
+* whatever this supply still delivers (the clamp current leaking through the switch, logic
+* leakage) bounds the clamp current.
 Vn_supply vdd n_supply 0
 Xcopy_n n_supply 0 copy_ibias copy_vcn copy_vcs copy_vbp vdd n_vint fdc_isrc_n
 En_vint n_vint 0 vint 0 1

@@ -531,18 +531,44 @@ test switched_source-good-p {} -body {
 
 set logic {
     -inverter_p {w 1 l 0.35} -inverter_n {w 0.42 l 0.15} -delay_p {w 1 l 1} -delay_n {w 0.42 l 1}
-    -gate_up {w 2 l 0.35} -gate_down {w 1 l 0.15} -steer_up {w 2 l 0.35} -steer_down {w 0.42 l 0.15}
+    -gate_up {w 2 l 0.35} -gate_down {w 1 l 0.15}
 }
-set switched_n [concat [lreplace $small_n end end {w 2 l 0.5}] $logic]
-set switched_p [concat [lreplace $small_p end end {w 1 l 0.5}] [lreplace $small_p 9 9 {w 1 l 0.15}] $logic]
+set switched_n [concat [lreplace $small_n end end {w 2 l 0.5}] $logic [list -dummy {w 0.5 l 0.35}]]
+set switched_p [concat [lreplace $small_p end end {w 1 l 0.5}] $logic [list -dummy {w 1 l 0.35}]]
 
 test switched_source-logic-missing {} -body {
-    refused {ml::switched_source: -inverter_n is missing (a switched cascode gate takes -inverter_p, *)} \
+    refused {ml::switched_source: -dummy is missing (a switched cascode gate takes -dummy, -inverter_p, *)} \
         ml::switched_source {*}$small_n -inverter_p {w 1 l 0.35}
 } -result refused
 
 test switched_source-logic-one-short {} -body {
-    refused {ml::switched_source: -steer_down is missing*} ml::switched_source {*}[lrange $switched_n 0 end-2]
+    refused {ml::switched_source: -gate_down is missing*} \
+        ml::switched_source {*}$small_n {*}[lrange $logic 0 end-2] -dummy {w 0.5 l 0.35}
+} -result refused
+
+test switched_source-dummy-missing {} -body {
+    refused {ml::switched_source: -dummy is missing (a switched cascode gate takes -dummy, -inverter_p, -inverter_n, -delay_p, -delay_n, -gate_up, -gate_down)} \
+        ml::switched_source {*}$small_n {*}$logic
+} -result refused
+
+test switched_source-dummy-garbled {} -body {
+    refused {ml::switched_source: -dummy width is not a number: 'half'} \
+        ml::switched_source {*}$switched_n -dummy {w half l 0.35}
+} -result refused
+
+test switched_source-dummy-length-under-n {} -body {
+    refused {ml::switched_source: -dummy length 0.14 um is out of range for nfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_n -dummy {w 0.5 l 0.14}
+} -result refused
+
+test switched_source-dummy-length-under-p {} -body {
+    refused {ml::switched_source: -dummy length 0.34 um is out of range for pfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_p -dummy {w 1 l 0.34}
+} -result refused
+
+test switched_source-no-steering-logic {} -body {
+    refused {ml::switched_source: unknown option '-steer_up'*} \
+        ml::switched_source {*}$switched_n -steer_up {w 2 l 0.35}
 } -result refused
 
 test switched_source-shield-garbled {} -body {
@@ -569,9 +595,9 @@ test switched_source-inverter-p-width-under {} -body {
         ml::switched_source {*}$switched_n -inverter_p {w 0.41 l 0.35}
 } -result refused
 
-test switched_source-steer-up-length-over {} -body {
-    refused {ml::switched_source: -steer_up length 20.01 um is out of range for pfet_01v8_lvt*} \
-        ml::switched_source {*}$switched_n -steer_up {w 2 l 20.01}
+test switched_source-delay-p-length-over {} -body {
+    refused {ml::switched_source: -delay_p length 20.01 um is out of range for pfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_n -delay_p {w 1 l 20.01}
 } -result refused
 
 test switched_source-shield-length-under {} -body {
@@ -584,9 +610,19 @@ test switched_source-switched-clamp-is-lvt {} -body {
         ml::switched_source {*}$switched_n -clamp {w 1 l 0.14}
 } -result refused
 
-test switched_source-switched-p-switch-is-n {} -body {
+test switched_source-switched-p-clamp-is-lvt {} -body {
+    refused {ml::switched_source: -clamp length 0.34 um is out of range for pfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_p -clamp {w 1 l 0.34}
+} -result refused
+
+test switched_source-switched-n-switch-is-n {} -body {
     refused {ml::switched_source: -switch length 0.14 um is out of range for nfet_01v8_lvt*} \
-        ml::switched_source {*}$switched_p -switch {w 1 l 0.14}
+        ml::switched_source {*}$switched_n -switch {w 1 l 0.14}
+} -result refused
+
+test switched_source-switched-p-switch-is-p {} -body {
+    refused {ml::switched_source: -switch length 0.34 um is out of range for pfet_01v8_lvt*} \
+        ml::switched_source {*}$switched_p -switch {w 2 l 0.34}
 } -result refused
 
 test switched_source-shield-split {} -body {
@@ -602,19 +638,19 @@ test switched_source-switched-nokit {} -body {
 test switched_source-good-switched-n {} -body {
     set drawn [ml::switched_source {*}$switched_n -shield {w 4 l 1} -at {0 260}]
     list [dict get $drawn ports] [lsort [dict keys [dict get $drawn trunks]]]
-} -result {{vdd vss vbn vcn vcs vbp dn vint} {a b c dn gn q sn st vbn vbp vcn vcs vdd vint vss}}
+} -result {{vdd vss vbn vcn vcs vbp dn vint} {a b c dn gn ps sd sn vbn vbp vcn vcs vdd vint vss}}
 
 test switched_source-good-switched-p {} -body {
     set drawn [ml::switched_source {*}$switched_p -at {60 260}]
     list [dict get $drawn ports] [lsort [dict keys [dict get $drawn trunks]]]
-} -result {{vdd vss vbp vcp vcsp vbn up vint} {a b c gp q snp st up vbn vbp vcp vcsp vdd vint vss}}
+} -result {{vdd vss vbp vcp vcsp vbn up vint} {a b c gp ns sd snp up vbn vbp vcp vcsp vdd vint vss}}
 
-# The switch leads the p group, so the steering node stays between its
-# devices where they share a shelf and takes a trunk where they do not.
-test switched_source-steering-node-apart {} -body {
+# The switch and the clamp lead the n group, so q stays between them where
+# they share a shelf and takes a trunk where they do not.
+test switched_source-clamp-node-apart {} -body {
     lmap right {100 5} x {0 60} {
-        set drawn [ml::switched_source {*}$switched_n -shield {w 4 l 1} -steer {w 8 l 4 nf 2} \
+        set drawn [ml::switched_source {*}$switched_n -shield {w 4 l 1} -clamp {w 8 l 4 nf 2} \
             -right $right -at [list $x 340]]
-        dict exists [dict get $drawn trunks] ps
+        dict exists [dict get $drawn trunks] q
     }
 } -result {0 1}

@@ -92,7 +92,8 @@ set fixture_design {
     offset_n        17.5
     offset_p        16.5
     clamp_ratio_p   1.5
-    switch_n        {w 4 l 0.35}
+    switch_n        {w 2 l 0.15}
+    dummy_n         {w 1 l 0.15}
     switch_p        {w 10 l 0.35}
     clamp_n         {w 10 l 0.5}
     clamp_p         {w 1 l 0.8}
@@ -100,8 +101,6 @@ set fixture_design {
     decap_buffer    {w 10 l 20}
     gate_up_n       {w 2 l 0.35}
     gate_down_n     {w 1 l 0.15}
-    steer_up_n      {w 2 l 0.35}
-    steer_down_n    {w 0.42 l 0.15}
     inverter        {n {w 0.42 l 0.15} p {w 1 l 0.35}}
     delay           {n {w 0.42 l 1} p {w 1 l 1}}
     buffer_tail     {w 4 l 20}
@@ -113,8 +112,8 @@ set fixture_design {
 }
 set fixture_counts {
     n0 1 nf 1 p0 1 pcb 1 mcb 1 rcb 1 pcs 1 mcs 1 rcs 1 bt 1 bin 2 bld 2 bp 1 bs 1 cc 1 rcbp 1 mcbp 1
-    ncbp 1 rclp 1 nsk 1 ncrp 1 psf 1 ccn 1 ccs 1 ccr 1 ccp 1 cclp 1 m1 1 m3 1 m2 1 ms 1 sw 1 cl 1
-    ivp 1 ivn 1 dlp 2 dln 2 gpu 2 gpd 2 spu 2 spd 2
+    ncbp 1 rclp 1 nsk 1 ncrp 1 psf 1 ccn 1 ccs 1 ccr 1 ccp 1 cclp 1 m1 1 m3 1 m2 1 ms 1 cl 1 sw 1 dm 1
+    ivp 2 ivn 2 dlp 2 dln 2 gpu 2 gpd 2
 }
 set sizes [sizing::sizes $fixture_design]
 set rows [sizing::figures $sizes $fixture_design $fixture $fixture_hot $fixture_kit $fixture_counts]
@@ -173,6 +172,17 @@ test device-unknown-kind {} -body {
 test design-missing-key {} -body {
     refused {sizing: design choice 'steer_l' is missing} sizing::sizes [dict remove $fixture_design steer_l]
 } -result refused
+
+test design-missing-dummy {} -body {
+    refused {sizing: design choice 'dummy_n' is missing} sizing::sizes [dict remove $fixture_design dummy_n]
+} -result refused
+
+test switch-n-length {} -body {
+    # an nfet, so its floor is 0.15 um where a pfet would need 0.35 um
+    list [refused {sizing: nfet_01v8_lvt length 0.14 um is under 0.15 um} \
+            sizing::sizes [dict replace $fixture_design switch_n {w 2 l 0.14}]] \
+        [dict get [sizing::sizes [dict replace $fixture_design switch_n {w 2 l 0.15}]] sw kind]
+} -result {refused nfet_01v8_lvt}
 
 test design-garbled-value {} -body {
     refused {sizing: unit_n width is not a number: 'twenty'} \
@@ -258,12 +268,19 @@ test headroom-buffer {} -body {
         [near [dict get $pass value] 0.37734] [near [dict get $pass limit] 0.09080]
 } -result {near near near near}
 
+test headroom-steering {} -body {
+    # available: vdd - clamp level 0.24823 V (see clamp-level) = 0.83177 V
+    # needed: MS 0.19212 V, CL 10/0.5 at IC 0.8 0.11435 V and SW's drop 5.5289 mV, 0.31200 V
+    set row [figure $rows "headroom MS + CL + SW"]
+    list [near [dict get $row value] 0.83177] [near [dict get $row limit] 0.31200] [dict get $row status]
+} -result {near near ok}
+
 test headroom-short {} -body {
     list [dict get [sizing::row a 0.30 0.30 V room] status] [dict get [sizing::row b 0.29 0.30 V room] status]
 } -result {ok short}
 
 test headroom-new-devices-past {} -body {
-    lmap name {"headroom M1 under M3" "headroom M3" "headroom MS + SW + CL" "headroom GPU on vcs"
+    lmap name {"headroom M1 under M3" "headroom M3" "headroom MS + CL + SW" "headroom GPU on vcs"
                "headroom BIN + BT" "headroom BLD + BIN" "headroom BP gate + BIN" "headroom BP" "headroom BS"} {
         list [past [figure $rows $name] -1] [past [figure $rows $name] 1]
     }
@@ -306,13 +323,27 @@ test sigma-over-limit {} -body {
 test clamp-level {} -body {
     # vcs: MCS 1.25/0.5 at 2.5 uA, IC 0.8, Vgs = 0.4 + 0.075 * ln(e^0.89443 - 1) = 0.42766 V,
     # on RCS 2000 * 17.5/0.35 = 100 kohm (0.25 V): 0.42766 + 0.25 * 1.1 = 0.70266 V
-    # q: MS 85/4 at 25 uA leaves vdd - 0.19212 = 0.88788 V, SW 4/0.35 drops 20 uA over
-    # 1.5686e-4 * 11.429 * (0.88788 - 0.45 - 0.1 * 0.19212) = 0.02665 V, so q = 0.86124 V
-    # CL 10/0.5 at 20 uA, IC 0.8, Vgs 0.42766 V, drain slope 0.02:
-    # (0.70266 - 1.02 * 0.42766 + 0.02 * 0.86124) / 1.12 = 0.25328 V, under 0.4275 V
+    # q: CL 10/0.5 at 20 uA, IC 0.8, Vgs 0.42766 V, drain at vdd - MS's 0.19212 V = 0.88788 V, slope 0.02:
+    # (0.70266 - 1.02 * 0.42766 + 0.02 * 0.88788) / 1.12 = 0.25375 V
+    # SW 2/0.15 in triode: mu Cox = 1.25 uA / (2 * 1.5 * (25 mV)^2) = 666.67 uA/V^2, 8.8889 mA/V^2 over
+    # 13.333 squares; its drive over threshold is 1.08 - 0.4 - 1.1 * (q - drop) = 0.40087 + 1.1 drop, so
+    # drop (0.40087 + 1.1 drop) = 20 uA / 8.8889 mA/V^2 = 2.25 mV V, drop = 5.5289 mV (drive 0.40695 V)
+    # clamp level 0.25375 - 0.00553 = 0.24823 V, under 0.4275 V
     set row [figure $rows "I_n clamp level"]
-    list [near [dict get $row value] 0.25328] [near [dict get $row limit] 0.4275] [dict get $row status]
-} -result {near near ok}
+    list [near [dict get $row value] 0.24823] [near [dict get $row limit] 0.4275] [dict get $row status] \
+        [near [dict get $cold drop_sw] 0.0055289] [near [dict get $cold excess_sw] 0.40695]
+} -result {near near ok near near}
+
+test clamp-level-switch-short-of-drive {} -body {
+    # offset_n 45: RCS 257.14 kohm drops 0.64286 V, vcs = 0.42766 + 1.1 * 0.64286 = 1.13480 V and
+    # q = (1.13480 - 1.02 * 0.42766 + 0.02 * 0.88788) / 1.12 = 0.63960 V
+    # At sn = q SW has 0.68 - 1.1 * 0.63960 = -0.02356 V of drive over threshold, so sn must sit lower:
+    # drop (-0.02356 + 1.1 drop) = 2.25 mV V gives drop 57.184 mV, clamp level 0.58241 V, drive 0.03935 V
+    set choice [dict replace $fixture_design offset_n 45]
+    set state [sizing::bias [sizing::sizes $choice] $choice $fixture $fixture_kit]
+    list [near [dict get $state drop_sw] 0.057184] [near [dict get $state off] 0.58241] \
+        [near [dict get $state excess_sw] 0.03935]
+} -result {near near near}
 
 test clamp-level-p {} -body {
     # RCLP (2000 ohm * 1.5 * 16.5 / 0.35 = 141.43 kohm) carries NSK 5 uA less PSF 2.5 uA: 0.35357 V, so its foot is at 0.72643 V
@@ -323,17 +354,28 @@ test clamp-level-p {} -body {
 } -result {near near ok}
 
 test clamp-gap-and-sigma {} -body {
-    # -40 C: on-level at the bottom (0.70266 - 0.43621 + 0.02 * 0.4275) / 1.12 = 0.24553 V, gap 7.7453 mV
-    # sigma: 5.456 mV um * sqrt(1/5 + 1/5) / 1.1 = 3.1370 mV
-    list [near [sizing::gap $cold 0.4275] 0.0077453] [near [sizing::gap_sigma $cold $sizes $fixture_kit] 0.0031370]
+    # -40 C: on-level at the bottom (0.70266 - 0.43621 + 0.02 * 0.4275) / 1.12 = 0.24553 V, gap 2.6922 mV
+    # sigma: M2 and CL 5.456 mV um * sqrt(1/5 + 1/5) / 1.1 = 3.1370 mV; SW 5.456 mV um / sqrt(0.3) um
+    # = 9.9612 mV times 5.5289 / 406.95 is 0.13533 mV; sqrt(3.1370^2 + 0.13533^2) = 3.1399 mV
+    # SW's share moves the total by only 0.09 %, so the sigma is held to 0.02 %.
+    list [near [sizing::gap $cold 0.4275] 0.0026922] [near [sizing::gap_sigma $cold $sizes $fixture_kit] 0.0031399 0.0002]
 } -result {near near}
 
+test clamp-gap-sigma-switch-share {} -body {
+    # SW dropping 50 mV on 100 mV of drive: 9.9612 mV * 0.5 = 4.9806 mV, sqrt(3.1370^2 + 4.9806^2) = 5.8862 mV
+    near [sizing::gap_sigma [dict replace $cold drop_sw 0.05 excess_sw 0.1] $sizes $fixture_kit] 0.0058862
+} -result near
+
 test clamp-gap-row {} -body {
-    # at the window top the gap is 0.02 * (0.86124 - 0.66375) / 1.12 = 3.5265 mV at -40 C and, with q at
-    # 0.81178 V and slope 0.025, 0.025 * (0.81178 - 0.66375) / 1.125 = 3.2897 mV at 85 C, the least
-    # margin against 3 * 3.1370 = 9.4109 mV
+    # -40 C, window top: on-level (0.26645 + 0.02 * 0.66375) / 1.12 = 0.24975 V, gap -1.5265 mV
+    # 85 C: vcs 0.65819 V, CL Vgs 0.38319 V, drain at 1.08 - 0.23054 = 0.84946 V, slope 0.025:
+    # q = (0.65819 - 1.025 * 0.38319 + 0.025 * 0.84946) / 1.125 = 0.25481 V; SW mu Cox 462.96 uA/V^2,
+    # drop (0.44971 + 1.1 drop) = 3.24 mV V, drop 7.0819 mV on 0.45750 V, clamp level 0.24772 V;
+    # on-level at the top (0.26542 + 0.025 * 0.66375) / 1.125 = 0.25068 V, gap -2.9550 mV
+    # sigma at 85 C: SW 9.9612 mV * 7.0819 / 457.50 = 0.15420 mV, total 3.1408 mV, 3 sigma 9.4223 mV
+    # margins at the top: -1.5265 - 9.4197 = -10.946 mV at -40 C, -2.9550 - 9.4223 = -12.377 mV at 85 C
     set row [figure $rows "clamp gap over 3 sigma, 85 C, vint at top"]
-    list [near [dict get $row value] 0.0032897] [near [dict get $row limit] 0.0094109] [dict get $row status] \
+    list [near [dict get $row value] -0.0029550] [near [dict get $row limit] 0.0094223] [dict get $row status] \
         [past $row -1] [past $row 1]
 } -result {near near short short ok}
 
@@ -341,13 +383,13 @@ test clamp-gap-row {} -body {
 
 test kick-of-in {} -body {
     # swing: M2 alone at 20 uA has Vgs 0.42766 V, shared with CL at 10 uA (IC 0.4) 0.39060 V,
-    # (0.42766 - 0.39060) / 1.1 + 7.7453 mV / 2 = 37.559 mV
+    # (0.42766 - 0.39060) / 1.1 + 2.6922 mV / 2 = 35.032 mV
     # M3 at the bottom: gm = 17.4898 * 20 uA = 349.80 uS, Vds 0.24553 - 0.15714 = 0.08839 V,
     # edge: u = 1.44596 * e^(-0.08839/0.05) = 0.24678, 25 uA * ln(1.24678) * 0.24678 / (1.24678 * 0.025) = 43.67 uS
-    # gds = 349.80 * 0.02 + 43.67 = 50.67 uS; mid moves 37.559 mV * 50.67 / (1.1 * 349.80) = 4.946 mV
+    # gds = 349.80 * 0.02 + 43.67 = 50.67 uS; mid moves 35.032 mV * 50.67 / (1.1 * 349.80) = 4.6132 mV
     # vbn gates N0, NF, NSK, NCBP, M1, MSP, BT, BS: 3368 um^2 at 8.3 fF/um^2 = 27954 fF
-    # 10.4104 * (0.25 * 80 fF) * 4.946 mV / 27954 fF = 0.0036837 %
-    near [dict get [figure $rows "kick of I_n onto vbn"] value] 3.6837e-5
+    # 10.4104 * (0.25 * 80 fF) * 4.6132 mV / 27954 fF = 0.0034360 %
+    near [dict get [figure $rows "kick of I_n onto vbn"] value] 3.4360e-5
 } -result near
 
 test kick-equation {} -body {
@@ -390,21 +432,21 @@ test tail-equation {} -body {
 } -result {near 0.0}
 
 test settling-at-85 {} -body {
-    # edge: a falls in 0.06788 ns, then b, c and st take 0.83175 ns (see sequencing-point): 0.89963 ns
+    # edge: a falls in 0.05020 ns, then b and c take 0.67179 ns (see sequencing-point): 0.72199 ns
     # node: M2 at IC 0.8 and Ut 30 mV has gm/Id 14.5749, slope 1 / (14.5749 * 1.1) = 62.374 mV
-    # C_sn: M2 27.667 + 2.5, CL 41.5 + 5, M3's drain at 0.08829 V (q_f 0.52470, q_r 0.07635, so
-    # 1770.67 * (1 - (0.52470 / 0.60105)^2) + 20 = 441.27) fF, 517.94 fF in all
-    # tau = 517.94 fF * 62.374 mV / 20 uA = 1.6153 ns; swing 44.693 mV, x0 = 0.71653,
-    # node 1.6153 ns * ln(1.04735 / 0.010101) = 7.4972 ns
-    # tail: dip 46.5 fF * 0.65819 V / 1665 fF = 18.382 mV, sn moves 44.693 + 18.382 / 1.1 = 61.404 mV;
-    # M3: gm 291.50 uS, edge 59.54 uS, gds 291.50 * 0.025 + 59.54 = 66.83 uS, error 0.20517;
+    # C_sn: M2 27.667 + 2.5, SW's overlap 0.5, the dummy 1.245 + 2 * 0.25, M3's drain at 0.08829 V
+    # (q_f 0.52470, q_r 0.07635, so 1770.67 * (1 - (0.52470 / 0.60105)^2) + 20 = 441.27) fF, 473.68 fF in all
+    # swing: (0.38319 - 0.33872) / 1.1 + 2.2950 mV / 2 = 41.571 mV (gap at the bottom 0.24772 - 0.24543 V)
+    # tau = 473.68 fF * 62.374 mV / 20 uA = 1.4773 ns; x0 = 0.66648, node 1.4773 ns * ln(0.94736 / 0.010101) = 6.7084 ns
+    # tail: dip 46.5 fF * 0.65819 V / 1665 fF = 18.382 mV, sn moves 41.571 + 18.382 / 1.1 = 58.281 mV;
+    # M3: gm 291.50 uS, edge 59.54 uS, gds 291.50 * 0.025 + 59.54 = 66.83 uS, error 0.19474;
     # C_mid: M3 1770.67 + 20, M1's drain at 0.15714 V (q_f 1.56155, q_r 0.12938) 1322.97, 3113.64 fF
-    # over 320.65 uS is 9.7105 ns, tail 9.7105 ns * ln(20.517) = 29.338 ns; total 37.735 ns
+    # over 320.65 uS is 9.7105 ns, tail 9.7105 ns * ln(19.474) = 28.831 ns; total 36.262 ns
     set swing [sizing::overlap_swing $hot $sizes [sizing::gap $hot [dict get $hot bottom]]]
     set settle [sizing::settling $hot $sizes $fixture_kit $swing]
     set row [figure $rows "settling of I_n at 85 C"]
-    list [near $swing 0.044693] [near [dict get $settle edge] 0.89963e-9] [near [dict get $settle capacitance] 517.94e-15] \
-        [near [dict get $settle node] 7.4972e-9] [near [dict get $settle tail] 29.338e-9] [near [dict get $row value] 37.735e-9] \
+    list [near $swing 0.041571] [near [dict get $settle edge] 0.72199e-9] [near [dict get $settle capacitance] 473.68e-15] \
+        [near [dict get $settle node] 6.7084e-9] [near [dict get $settle tail] 28.831e-9] [near [dict get $row value] 36.262e-9] \
         [dict get $row status]
 } -result {near near near near near near over}
 
@@ -434,43 +476,51 @@ test settling-limits-with-room {} -setup {
     set saved $sizing::limits
 } -body {
     # With 50 ns to spend, the C_sn and swing limits leave exactly the rest for the node:
-    # 50 - 0.89963 - 29.338 = 19.762 ns, and the 517.94 fF node then fits
+    # 50 - 0.72199 - 28.831 = 20.447 ns, and the 473.68 fF node then fits
     dict set sizing::limits settle_s 50e-9
     set figures [sizing::figures $sizes $fixture_design $fixture $fixture_hot $fixture_kit $fixture_counts]
     set capacitance [dict get [figure $figures "C_sn at 85 C"] limit]
     set swing [dict get [figure $figures "swing of sn at gap + 3 sigma"] limit]
-    list [near [sizing::node_time [expr {$capacitance * 0.062374 / 20e-6}] 0.044693 0.062374 0.01] 19.762e-9] \
-        [near [sizing::node_time 1.6153e-9 $swing 0.062374 0.01] 19.762e-9] \
+    list [near [sizing::node_time [expr {$capacitance * 0.062374 / 20e-6}] 0.041571 0.062374 0.01] 20.447e-9] \
+        [near [sizing::node_time 1.4773e-9 $swing 0.062374 0.01] 20.447e-9] \
         [dict get [figure $figures "C_sn at 85 C"] status]
 } -cleanup {
     set sizing::limits $saved
 } -result {near near ok}
 
 test swing-of-gap-spread {} -body {
-    # 44.693 mV at the nominal gap, and CL takes half of the 3 sigma (9.4109 mV): 49.399 mV
+    # 41.571 mV at the nominal gap, and CL takes half of the 3 sigma (9.4223 mV): 46.282 mV
     set row [figure $rows "swing of sn at gap + 3 sigma"]
-    list [near [dict get $row value] 0.049399] [dict get $row limit]
+    list [near [dict get $row value] 0.046282] [dict get $row limit]
 } -result {near 0.0}
 
 # sequencing
 
 test sequencing-point {} -body {
-    # 85 C: b rises through DLP 1/1 (16.792 uA at 1.08 V) with 12.851 fF, 0.41327 ns;
-    # c falls through DLN 0.42/1 (34.542 uA) with 16.453 fF, 0.25719 ns;
-    # st rises through SPA and SPC in series (95.957 uA / 2) with 14.33 fF, 0.16129 ns: 0.83175 ns
-    # gn: a falls in 0.06788 ns, and GPU at 0.65819 - 0.1 * 0.42181 V gives 10.394 uA for
-    # 47.75 fF * 0.65819 V: 3.0236 ns, 3.0915 ns in all
+    # 85 C: b rises through DLP 1/1 (16.792 uA at 1.08 V) with 12.851 fF, 0.41325 ns;
+    # c carries GPU 6.81, GPD 1.745, SW 2/0.15 3.49, IDP 3.405, IDN 0.7329 and the DLP and DLN
+    # overlaps 0.355 fF, 16.538 fF, and falls through DLN 0.42/1 (34.542 uA) in 0.25854 ns: 0.67179 ns
+    # gn: a carries DLP 8.8, DLN 3.696, GPU 6.81, GPD 1.745 and the IAP and IAN overlaps 0.355 fF,
+    # 21.406 fF, and falls through IAN 0.42/0.15 (230.28 uA) in 0.05020 ns; GPU at 0.65819 - 0.1 * 0.42181 V
+    # gives 10.394 uA for 47.75 fF * 0.65819 V: 3.0236 ns, 3.0738 ns in all
     set timing [sizing::switching $hot $sizes $fixture_kit]
-    list [near [dict get $timing on_delay] 0.83175e-9] [near [dict get $timing gate_edge] 3.0915e-9]
-} -result {near near}
+    list [near [dict get $timing on_delay] 0.67179e-9] [near [dict get $timing gate_edge] 3.0738e-9] \
+        [near [dict get $timing input] 0.05020e-9]
+} -result {near near near}
 
 test sequencing-rows {} -body {
-    # turn-on margins are -1.7233 ns at -40 C and -2.2597 ns at 85 C; turn-off margins 0.32044 ns and 0.39427 ns
+    # turn-on: -40 C has b 0.33437 + c 0.20692 = 0.54129 ns against a 0.04017 + gn 2.3397 = 2.3799 ns,
+    # margin -1.8386 ns; 85 C has -2.4020 ns (see sequencing-point), the least
+    # turn-off: SW closes as c rises, so the margin is gn's fall through GPD 1/0.15, 47.75 fF * 0.70266 V
+    # / 685.05 uA = 0.048977 ns at -40 C and 47.75 fF * 0.65819 V / 548.29 uA = 0.057321 ns at 85 C
+    # -40 C: b falls through DLN (43.158 uA) in 0.16079 ns, c rises through DLP (20.754 uA) in
+    # 0.43030 ns, steering edge 0.59109 ns, off delay 0.64007 ns
     set on [figure $rows "sequencing delay at turn-on, 85 C"]
     set off [figure $rows "sequencing delay at turn-off, -40 C"]
-    list [dict get $on status] [past $on -1] [past $on 1] [near [dict get $off value] 0.63786e-9] \
-        [near [dict get $off limit] 0.31742e-9] [past $off -1] [past $off 1]
-} -result {short short ok near near short ok}
+    list [dict get $on status] [near [dict get $on value] 0.67179e-9] [near [dict get $on limit] 3.0738e-9] \
+        [past $on -1] [past $on 1] [near [dict get $off value] 0.64007e-9] \
+        [near [dict get $off limit] 0.59109e-9] [past $off -1] [past $off 1]
+} -result {short near near short ok near near short ok}
 
 # vcs buffer
 
@@ -501,10 +551,12 @@ test supply-added {} -body {
 
 test area-added {} -body {
     # added: PCS 850, MCS 0.625, RCS 6.125, BT 80, BIN 2 * 2, BLD 2 * 8, BP 10, BS 240, CC 144,
-    # CCS 200, CCR 200, MCB 40, RCB 3.85, M3 320, M2 5, CL 5 and the logic 6.479, 2131.079 um^2
-    # removed: PCL 850, NCR 0.4, RCL 8.505, CCL 200, CL 3.2, M2 10, MCB 0.21, RCB 5.145, 1077.46 um^2
+    # CCS 200, CCR 200, MCB 40, RCB 3.85, M3 320, M2 5, CL 5, SW 0.3, DM 0.15 and the logic
+    # (IVP 2 * 0.35, IVN 2 * 0.063, DLP 2, DLN 0.84, GPU 1.4, GPD 0.3) 5.366, 2130.416 um^2
+    # removed: PCL 850, NCR 0.4, RCL 8.505, CCL 200, CL 3.2, M2 10, MCB 0.21, RCB 5.145 and the
+    # old pfet SW 1.4, 1078.86 um^2
     set row [figure $rows "area added"]
-    list [near [dict get $row value] 1053.619] [past $row -1] [past $row 1]
+    list [near [dict get $row value] 1051.556] [past $row -1] [past $row 1]
 } -result {near ok over}
 
 test area-unchanged {} -body {

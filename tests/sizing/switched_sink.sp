@@ -34,14 +34,14 @@ tran 5p 60n
 let iv = i(vint)
 meas tran final avg iv from=43n to=44.9n
 meas tran a_fall when v(xn.a)=0.54 fall=1
-meas tran st_rise when v(xn.st)=0.54 rise=1
+meas tran c_fall when v(xn.c)=0.54 fall=1 from=20n
 meas tran a_rise when v(xn.a)=0.54 rise=1 from=45n
 meas tran gn_fall when v(xn.gn)=$half fall=1 from=45n
 let outside = abs(iv - final) - 0.01 * abs(final)
 meas tran last when outside=0 cross=last from=20.05n to=44.9n
 
 * edges from the 50 % points of dn and a
-let on_delay = st_rise - a_fall
+let on_delay = c_fall - a_fall
 let off_delay = gn_fall - a_rise
 let settle = last - 20.05n
 echo "on_delay = $&on_delay"
