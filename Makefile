@@ -33,7 +33,7 @@ build/gds/%.gds: layout/%.tcl build/sizes.tcl $(LIB)
 tests: build/sizes.tcl
 	tclsh tests/sizing/all.tcl
 	tclsh tests/lib/all.tcl
-	python3 -m pytest -q tests/benches
+	python3 -m pytest -q tests/benches tests/runner
 
 # signoff's own exit code is the verdict
 signoff: layout

@@ -261,7 +261,41 @@ With M2's gate switched to vss while I_n is off, M2 is off whatever sn and vint 
    * - kept: clamp at 1.15 times M2 for a gap over three sigma, replica drops moved to give the shield more drain voltage, vcs pass device 60/0.5 um and sink 6 uA
      - 3.3 ns to 5.2 ns over the corners, worst of 20 samples at ss, 85 °C, 1.08 V, window bottom 6.08 ns; turn-off 1.0 ns to 2.3 ns; overshoot under 1 %. With the wider logic and sn 15 mV lower (below), 3.6 ns to 5.8 ns, turn-off 0.7 ns to 1.5 ns, and 7.00 ns in the worst of 20 samples
 
-The schematic netlists carry no junction capacitance, and the layout changed the picture. On the extracted netlist the sequencing logic first opened the steering switch 4 ns after dn at tt, because its small devices drove 20 fF to 30 fF of wiring each, so the logic was widened (2 ns). The I_n turn-on then still took 7.2 ns to 11.3 ns over the 1.2 V corners: the clamp's drain q, charged near vdd while I_n is off, empties through the clamp into sn for about 3 ns after the switch opens. At the turn-off the same node and ps recharge through the clamp, which lifted sn towards vint and gave 5.2 % overshoot at ss, 85 °C at the window bottom, so the on-level was moved 15 mV lower (RCS 20 um). A shorter steering source (21/1 um) cut that overshoot to 1.3 % but gave the unchanged I_p source 4.3 % overshoot at its turn-off, so it was not kept. These figures are from ``signoff sim`` runs of istep on the extracted layout. Switching the clamp's gate with the steering switch, so that q keeps its charge, is the next arrangement to try.
+The schematic netlists carry no junction capacitance, and the layout changed the picture. On the extracted netlist the sequencing logic first opened the steering switch 4 ns after dn at tt, because its small devices drove 20 fF to 30 fF of wiring each, so the logic was widened (2 ns). The I_n turn-on then still took 7.2 ns to 11.3 ns over the 1.2 V corners: the clamp's drain q, charged near vdd while I_n is off, empties through the clamp into sn for about 3 ns after the switch opens. At the turn-off the same node and ps recharge through the clamp, which lifted sn towards vint and gave 5.2 % overshoot at ss, 85 °C at the window bottom, so the on-level was moved 15 mV lower (RCS 20 um). A shorter steering source (21/1 um) cut that overshoot to 1.3 % but gave the unchanged I_p source 4.3 % overshoot at its turn-off, so it was not kept. These figures are from ``signoff sim`` runs of istep on the extracted layout.
+
+Switch at the clamp's source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clamp's drain charge cannot reach sn if the switch sits between the clamp's source and sn instead of between the steering source and the clamp's drain. CL then takes the steering current at its drain on ps, and an NMOS switch SW passes it from CL's source q into sn. While I_n is on, SW is off, q floats up towards vcs less CL's threshold, and nothing that is stored on ps or q reaches sn. Switching CL's gate was not tried, because CL's gate capacitance (tens of fF) would have coupled its whole gate swing into sn.
+
+The arrangements below were tried on the extracted netlist of the previous layout (commit c0bf822), edited by hand for each trial. Added devices carried estimated junctions and the wiring of the old nodes was kept. The figures are from istep runs at the five 1.2 V corners and two 1.08 V samples. Unless noted, they are the I_n turn-on (dn rising) of the whole block, which includes the I_p source's response.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 54
+
+   * - Arrangement
+     - Result
+   * - SW 2/0.15 um at CL's source, its gate from a NAND of dn and b
+     - 1.7 ns to 4.9 ns at 1.2 V, but 5 % to 33 % overshoot there and up to 62 % at 1.08 V. SW's triode drop (35 mV at tt, 90 mV at ss, -40 °C, 1.08 V) put the clamp level under the on-level, and SW opened before gn had reached vcs.
+   * - the same with a copy of SW in the vcs replica
+     - no better. The copy raises vcs, and with it M2's gate and the on-level, as much as the clamp level. The gap is M2's gate voltage less CL's less SW's drop, whatever the replica does. vcs reached 0.995 V at ss, -40 °C, 1.08 V.
+   * - SW 4/0.15 um, gate from a NAND of b and the inverse of c
+     - overshoot 0.07 % to 16 %. SW's gate edge took 20 mV to 35 mV off sn within 0.25 ns, and M2 passed that charge into vint as a spike.
+   * - plus a dummy of half SW's width on sn, gate from an inverter of SW's gate
+     - 13 % to 7.5 % at ss, -40 °C, but still 14 % at 1.08 V
+   * - CL two to four times wider for a larger gap, SW 8/0.15 um, dummy 4/0.15 um
+     - overshoot 0.1 % or less at 1.2 V. At -40 °C, 1.08 V it was 4.5 % to 6.5 % with CL twice as wide and under 0.1 % with four times. Settling 9 ns to 12 ns at 85 °C. With a 0 V source separating the I_p cascode's drain current, I_n itself crept by 3 % to 4 % over 10 ns: the shield runs in triode, so about a third of sn's step reached mid, which recovered through M1's drain capacitance. The rest was the I_p source's off-state current, moved by 0.17 uA for about 20 ns by the kick on vbp.
+   * - offsets RCB 17 um and RCS 26 um (from 11 um and 20 um)
+     - mid rose from 0.18 V to 0.27 V at ff, 85 °C and from 0.23 V to 0.35 V at ss, 85 °C, clear of M1's triode region, and I_n alone settled in 5.5 ns to 5.9 ns at the hot 1.2 V corners
+   * - gn pull-ups 8/0.35 um (from 4/0.35 um)
+     - gn reaches vcs sooner, and the overshoot at -40 °C, 1.08 V fell from 4.5 % to 0.2 %
+   * - SW's gate on c itself, the dummy's on an inverter of c
+     - I_n alone 0.3 ns to 0.5 ns sooner at every corner. A NAND of dn and b was as fast, but its sharp rising edge gave 15 % to 23 % overshoot at the turn-off.
+   * - kept: the above with CL 92/0.5 um
+     - I_n alone 3.2 ns to 5.8 ns at the 1.2 V corners, 4.5 ns to 4.7 ns in the two samples at -40 °C, 1.08 V and 7.3 ns to 7.4 ns in those at 85 °C, overshoot under 0.8 %
+
+On the redrawn layout the same split of the current (a probe run on the extracted netlists of a ``signoff sim`` run with two samples per 1.08 V corner) gave I_n alone 3.5 ns to 5.9 ns at the 1.2 V corners, 4.9 ns to 5.6 ns at ss, -40 °C, 1.08 V and 7.4 ns to 8.2 ns at ss, 85 °C, 1.08 V for the turn-on, and 1.9 ns to 3.1 ns at 1.2 V and up to 4.1 ns at 1.08 V for the turn-off, with overshoot under 1 %. The row figures, which include the unchanged I_p source, are in *fdc_frontend*, section *Measured figures*.
 
 Faults
 ------

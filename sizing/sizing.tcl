@@ -324,6 +324,32 @@ proc sizing::drive_current {model device vgs} {
     return [expr {$ispec * [dict get $device w] / [dict get $device l] * $softplus ** 2}]
 }
 
+# Level of a replica diode on its offset resistor, fed by a mirror device from vdd. When the
+# replica needs more than the feed leaves it, the feed falls out of saturation and its current
+# drops, by the reverse term of the charge-based model, until its drain meets the replica's
+# level. Returns that current and level.
+proc sizing::replica_level {feed_model feed current replica_model replica resistance vdd} {
+    set specific [expr {[dict get $feed_model ispec] * [dict get $feed w] / [dict get $feed l]}]
+    set forward [expr {log(exp(sqrt($current / $specific)) - 1.0)}]
+    set ut [dict get $feed_model ut]
+    set low 0.0
+    set high $vdd
+    for {set step 0} {$step < 60} {incr step} {
+        set drop [expr {0.5 * ($low + $high)}]
+        set x [expr {$forward - $drop / (2.0 * $ut)}]
+        set reverse [expr {$specific * ($x > 30 ? $x : log(1.0 + exp($x))) ** 2}]
+        set id [expr {max($current - $reverse, 1e-15)}]
+        set level [expr {[dict get [operating $replica_model $replica $id] vgs] \
+            + $id * $resistance * (1.0 + [dict get $replica_model body])}]
+        if {$vdd - $drop > $level} {
+            set low $drop
+        } else {
+            set high $drop
+        }
+    }
+    return [dict create current $id level $level]
+}
+
 # Output conductance that the reverse current of the charge-based model adds near the
 # edge of saturation, at a drain-source voltage vds.
 proc sizing::edge_conductance {model device id vds} {
@@ -544,7 +570,11 @@ proc sizing::bias {sizes design corner kit} {
     set drop_rcbp [expr {[dict get $current ncbp] * $resistance(rcbp)}]
     set drop_rclp [expr {([dict get $current nsk] - [dict get $current psf]) * $resistance(rclp)}]
     set vcn [expr {[dict get $op mcb vgs] + $drop_rcb * (1.0 + [dict get $model mcb body])}]
-    set vcs [expr {[dict get $op mcs vgs] + $drop_rcs * (1.0 + [dict get $model mcs body])}]
+    set replica [replica_level [dict get $model pcs] [dict get $sizes pcs] [dict get $current pcs] \
+        [dict get $model mcs] [dict get $sizes mcs] $resistance(rcs) $vdd]
+    set vcs [dict get $replica level]
+    dict set current mcs [dict get $replica current]
+    dict set op mcs [operating [dict get $model mcs] [dict get $sizes mcs] [dict get $replica current]]
     set vcp [expr {$vdd - [dict get $op mcbp vgs] - $drop_rcbp * (1.0 + [dict get $model mcbp body])}]
     set tclp [expr {$vdd - $drop_rclp}]
     set vclp [expr {$tclp + [dict get $op ncrp vgs] + [dict get $model ncrp body] * $tclp}]
@@ -558,16 +588,19 @@ proc sizing::bias {sizes design corner kit} {
 
     # CL follows vcs from its diode gate voltage, corrected for its drain, which the steering
     # source holds just under vdd. SW, on with its gate at vdd and its source on sn, drops CL's
-    # current between q and sn; its drive depends on the level it sets, so a few passes settle it.
+    # current between q and sn, and its drive grows with that drop. With the drop d, the drive
+    # over threshold is A + (1 + body) d, so d solves (1 + body) d^2 + A d = I_n / (mu W/L).
     set steer [expr {$vdd - [dict get $op ms vdsat]}]
     set q [drained_follower $vcs [dict get $op cl vgs] [dict get $model cl body] [dict get $slope m2] $steer]
-    set drop_sw 0.0
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set off [expr {$q - $drop_sw}]
-        set drop_sw [switch_drop [dict get $model sw] [dict get $sizes sw] $in [expr {$vdd - $off}] $off]
-    }
+    set sw_model [dict get $model sw]
+    set sw_body [dict get $sw_model body]
+    set mobility [expr {[dict get $sw_model ispec] / (2.0 * [dict get $sw_model n] * [dict get $sw_model ut] ** 2)}]
+    set squares [expr {[dict get $sizes sw w] / [dict get $sizes sw l]}]
+    set load [expr {$in / ($mobility * $squares)}]
+    set reach [expr {$vdd - [dict get $sw_model vt0] - (1.0 + $sw_body) * $q}]
+    set drop_sw [expr {(-$reach + sqrt($reach ** 2 + 4.0 * (1.0 + $sw_body) * $load)) / (2.0 * (1.0 + $sw_body))}]
     set off [expr {$q - $drop_sw}]
-    set excess_sw [expr {$vdd - $off - [dict get $model sw vt0] - [dict get $model sw body] * $off}]
+    set excess_sw [expr {$reach + (1.0 + $sw_body) * $drop_sw}]
 
     return [dict create vdd $vdd ut [thermal_voltage [get $corner temp corner]] \
         bottom [expr {$vdd * (26 - 7) / 48.0}] top [expr {$vdd * (26 + 3.5) / 48.0}] \

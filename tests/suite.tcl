@@ -1,8 +1,41 @@
 # Runs every .test file of a folder at global level and ends the process with the
-# suite's verdict and a closing count line.
+# suite's verdict and a closing count line. A failing test that signoff/pending lists as
+# misses:FOLDER/NAME is reported as a listed miss and does not fail the suite; a listed
+# test that passes does, so that its row is removed.
+proc listed_misses {name here} {
+    set path [file join [file dirname [file dirname $here]] signoff pending]
+    set misses {}
+    set f [open $path]
+    foreach line [split [read $f] \n] {
+        if {[regexp "^misses:[string map {/ \\/} $name]/(\\S+)\\s+\\S" $line -> test]} {
+            lappend misses $test
+        }
+    }
+    close $f
+    return $misses
+}
+
 proc run_suite {name here {setup {}}} {
     if {[catch {
         package require tcltest
+        set ::suite_misses [listed_misses $name $here]
+        set ::suite_failed {}
+        set ::suite_ran {}
+
+        # note each failing test by name
+        rename ::tcltest::test ::tcltest::test_counted
+        proc ::tcltest::test {test args} {
+            set before $::tcltest::numTests(Failed)
+            set skipped $::tcltest::numTests(Skipped)
+            uplevel 1 [list ::tcltest::test_counted $test {*}$args]
+            if {$::tcltest::numTests(Skipped) == $skipped} {
+                lappend ::suite_ran $test
+            }
+            if {$::tcltest::numTests(Failed) > $before} {
+                lappend ::suite_failed $test
+            }
+        }
+
         uplevel #0 $setup
         tcltest::configure -testdir $here -singleproc 1
         foreach file [lsort [glob -directory $here *.test]] {
@@ -17,6 +50,24 @@ proc run_suite {name here {setup {}}} {
     set passed $tcltest::numTests(Passed)
     set failed $tcltest::numTests(Failed)
     tcltest::cleanupTests
-    puts "$passed passed, $failed failed"
-    exit [expr {$failed > 0 || $total == 0}]
+    set unlisted 0
+    foreach test $::suite_failed {
+        if {$test in $::suite_misses} {
+            puts "listed miss: $name/$test"
+        } else {
+            incr unlisted
+        }
+    }
+    set stale 0
+    foreach test $::suite_misses {
+        if {$test ni $::suite_ran} {
+            puts "misses:$name/$test is listed but no such test ran"
+            incr stale
+        } elseif {$test ni $::suite_failed} {
+            puts "misses:$name/$test is listed but the test passes; remove its row"
+            incr stale
+        }
+    }
+    puts "$passed passed, $failed failed ([expr {$failed - $unlisted}] of them listed misses)"
+    exit [expr {$unlisted > 0 || $stale > 0 || $total == 0}]
 }

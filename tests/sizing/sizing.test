@@ -318,6 +318,43 @@ test sigma-over-limit {} -body {
     list [dict get [sizing::row a 0.005 0.005 % ceiling] status] [dict get [sizing::row b 0.00501 0.005 % ceiling] status]
 } -result {ok over}
 
+# replica level
+
+set feed_model [sizing::model $fixture pfet_01v8_lvt 20]
+set replica_model [sizing::model $fixture nfet_01v8_lvt 0.5]
+
+test replica-level-feed-saturated {} -body {
+    # MCS 1.25/0.5 at 2.5 uA on RCS 100 kohm: 0.42766 + 0.25 * 1.1 = 0.70266 V (see clamp-level)
+    # PCS 42.5/20 keeps 1.08 - 0.70266 = 0.37734 V; with S = 5/17 uA * 2.125 = 0.625 uA and
+    # x_f = ln(e^2 - 1) = 1.85459, its reverse term is 0.625 uA * ln(1 + e^(1.85459 - 7.54687))^2 = 7.1 pA
+    set result [sizing::replica_level $feed_model [dict get $sizes pcs] 2.5e-6 $replica_model [dict get $sizes mcs] 100e3 1.08]
+    list [near [dict get $result level] 0.70266] [near [dict get $result current] 2.5e-6 0.001]
+} -result {near near}
+
+test replica-level-feed-out-of-saturation {} -body {
+    # offset_n 45: RCS 257.14 kohm, so at 2.5 uA the replica would need 0.42766 + 2.5 uA * 282.86 kohm
+    # = 1.13480 V, past vdd. PCS then carries 2.5 uA - 0.625 uA * ln(1 + e^(1.85459 - V_sd / 50 mV))^2.
+    # V_sd 79 mV: x 0.27459, reverse 0.625 uA * 0.83984^2 = 0.44083 uA, I 2.05917 uA; MCS at IC 0.65894
+    # has Vgs 0.4 + 0.075 * ln(1.25184) = 0.41685 V, level 0.41685 + 0.58245 = 0.99930 V, 1.702 mV under 1.00100 V
+    # V_sd 80 mV: x 0.25459, reverse 0.625 uA * 0.82852^2 = 0.42903 uA, I 2.07097 uA; MCS at IC 0.66271
+    # has Vgs 0.4 + 0.075 * ln(1.25708) = 0.41716 V, level 0.41716 + 0.58579 = 1.00295 V, 2.948 mV over 1.00000 V
+    # secant: V_sd = 79 + 1.702 / 4.650 = 79.366 mV, I 2.06349 uA, level 1.08 - 0.079366 = 1.00063 V
+    # A reverse term twice as large would settle at 2.0001 uA and 0.98100 V.
+    set result [sizing::replica_level $feed_model [dict get $sizes pcs] 2.5e-6 $replica_model [dict get $sizes mcs] \
+        [expr {2000 * 45 / 0.35}] 1.08]
+    list [near [dict get $result level] 1.00063] [near [dict get $result current] 2.06349e-6 0.001]
+} -result {near near}
+
+test replica-level-garbled-current {} -body {
+    refused {*non-numeric*} sizing::replica_level $feed_model [dict get $sizes pcs] lots \
+        $replica_model [dict get $sizes mcs] 100e3 1.08
+} -result refused
+
+test replica-level-model-missing-key {} -body {
+    refused {*"body"*} sizing::replica_level $feed_model [dict get $sizes pcs] 2.5e-6 \
+        [dict remove $replica_model body] [dict get $sizes mcs] 100e3 1.08
+} -result refused
+
 # clamp level and gap
 
 test clamp-level {} -body {
@@ -335,15 +372,20 @@ test clamp-level {} -body {
 } -result {near near ok near near}
 
 test clamp-level-switch-short-of-drive {} -body {
-    # offset_n 45: RCS 257.14 kohm drops 0.64286 V, vcs = 0.42766 + 1.1 * 0.64286 = 1.13480 V and
-    # q = (1.13480 - 1.02 * 0.42766 + 0.02 * 0.88788) / 1.12 = 0.63960 V
-    # At sn = q SW has 0.68 - 1.1 * 0.63960 = -0.02356 V of drive over threshold, so sn must sit lower:
-    # drop (-0.02356 + 1.1 drop) = 2.25 mV V gives drop 57.184 mV, clamp level 0.58241 V, drive 0.03935 V
-    set choice [dict replace $fixture_design offset_n 45]
+    # offset_n 24.5: RCS 140 kohm drops 0.35 V, vcs = 0.42766 + 1.1 * 0.35 = 0.81266 V, which leaves PCS
+    # 0.26734 V, where its reverse term is 0.625 uA * ln(1 + e^(1.85459 - 5.34687))^2 = 0.56 nA (0.02 %)
+    # q = (0.81266 - 1.02 * 0.42766 + 0.02 * 0.88788) / 1.12 = 0.35197 V
+    # SW 0.5/1 has 666.67 uA/V^2 * 0.5 = 333.33 uA/V^2. At sn = q its drive over threshold is
+    # 0.68 - 1.1 * 0.35197 = 0.29283 V, which carries 20 uA only with a 0.20489 V drop, so sn sits lower:
+    # drop (0.29283 + 1.1 drop) = 20 uA / 333.33 uA/V^2 = 0.06 V^2,
+    # drop = (sqrt(0.29283^2 + 4.4 * 0.06) - 0.29283) / 2.2 = (0.59140 - 0.29283) / 2.2 = 0.13571 V
+    # clamp level 0.35197 - 0.13571 = 0.21626 V, drive 0.29283 + 1.1 * 0.13571 = 0.44211 V
+    set choice [dict replace $fixture_design offset_n 24.5 switch_n {w 0.5 l 1}]
     set state [sizing::bias [sizing::sizes $choice] $choice $fixture $fixture_kit]
-    list [near [dict get $state drop_sw] 0.057184] [near [dict get $state off] 0.58241] \
-        [near [dict get $state excess_sw] 0.03935]
-} -result {near near near}
+    list [near [dict get $state current mcs] 2.5e-6 0.001] [near [dict get $state vcs] 0.81266] \
+        [near [dict get $state drop_sw] 0.13571] [near [dict get $state off] 0.21626] \
+        [near [dict get $state excess_sw] 0.44211]
+} -result {near near near near near}
 
 test clamp-level-p {} -body {
     # RCLP (2000 ohm * 1.5 * 16.5 / 0.35 = 141.43 kohm) carries NSK 5 uA less PSF 2.5 uA: 0.35357 V, so its foot is at 0.72643 V
