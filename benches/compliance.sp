@@ -9,14 +9,14 @@ Vdn dn 0 0
 * Copies of the bias and of each switched source, held with the source on, give the clamp
 * currents. An extracted netlist has no device currents to probe, so each copy brings its clamp
 * current out at a terminal of its own.
-Xcopy_bias vdd 0 copy_ibias copy_vbp copy_vcn copy_vcs copy_vcp copy_vclp fdc_bias
+Xcopy_bias vdd 0 copy_ibias copy_vbp copy_vcn copy_vcs copy_vcp copy_vclp copy_vbs fdc_bias
 Icopy_ref 0 copy_ibias 5u
 
 * I_n copy on its own supply, dn tied high. Its switch between the clamp and sn is off, so
 * whatever this supply still delivers (the clamp current leaking through the switch, logic
 * leakage) bounds the clamp current.
 Vn_supply vdd n_supply 0
-Xcopy_n n_supply 0 copy_ibias copy_vcn copy_vcs copy_vbp vdd n_vint fdc_isrc_n
+Xcopy_n n_supply 0 copy_ibias copy_vcn copy_vcs copy_vbs vdd n_vint fdc_isrc_n
 En_vint n_vint 0 vint 0 1
 
 * I_p copy, up tied high. No supply pin of this cell can bound its clamp current, because vdd

@@ -26,6 +26,7 @@ ml::run [info script] fdc_bias {
         rcs  -   rcs   vss  {}
         rcbp -   vdd   rcbp {}
         rclp -   vdd   rclp {}
+        rms  -   vbp   vbs  {}
         bs   12  ibias vss  vcs
         mcb  5   vcn   rcb  vcn
         mcs  10  vcr   rcs  vcr
@@ -57,7 +58,7 @@ ml::run [info script] fdc_bias {
     # slots after vdd, which the groups right of the trunks reach without
     # passing vint; no group left of the trunks carries one of them in
     # fdc_frontend.
-    set slots {vbp ibias vcn vcs vcp vclp rcb rcs rclp vcr bt {} {} vss {} vdd be {} bd rcbp}
+    set slots {vbp ibias vcn vcs vcp vclp rcb rcs rclp vcr bt {} {} vss {} vdd be {} bd rcbp vbs}
     set groups {}
     foreach {type devices} [list p $pmos n $nmos b $bottom] {
         set items {}
@@ -127,7 +128,7 @@ ml::run [info script] fdc_bias {
 
     # trunks and ports
     lassign [ml::union $column [dict get $right bbox]] x0 y0 x1 y1
-    set ports {vdd vss ibias vbp vcn vcs vcp vclp}
+    set ports {vdd vss ibias vbp vcn vcs vcp vclp vbs}
     set trunks [ml::trunks $terminals $slots 0 $y0 $y1 $ports]
     set index 0
     foreach net $ports {

@@ -50,7 +50,8 @@ ml::run [info script] fdc_frontend {
         up    {fdc_isrc_p up}
         dn    {fdc_isrc_n dn}
         vint  {fdc_isrc_n vint fdc_isrc_p vint}
-        vbp   {fdc_bias vbp fdc_isrc_n vbp fdc_isrc_p vbp}
+        vbp   {fdc_bias vbp fdc_isrc_p vbp}
+        vbs   {fdc_bias vbs fdc_isrc_n vbp}
         vcn   {fdc_bias vcn fdc_isrc_n vcn}
         vcs   {fdc_bias vcs fdc_isrc_n vcs}
         vcp   {fdc_bias vcp fdc_isrc_p vcp}

@@ -25,7 +25,7 @@ ml::run [info script] fdc_isrc_n {
         -delay_p [ml::size $sizes dlp] -delay_n [ml::size $sizes dln] \
         -gate_up [ml::size $sizes gpu] -gate_down [ml::size $sizes gpd] \
         -left 88 -right 46 -rise -1.74 \
-        -slots {vbp vbn vcn vcs {} {} sn c q gn sd a b vss vint vdd {} dn ps gx}]
+        -slots {{} vbn vcn vcs {} {} sn c q gn sd a b vss vint vdd {} dn ps gx vbp}]
 
     set ml::outline [dict get $source outline]
     set index 0

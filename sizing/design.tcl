@@ -15,6 +15,7 @@ set design {
     offset_shield   17
     offset_n        26
     offset_p        16.5
+    steer_gate_n    35
     clamp_ratio_p   1.5
     switch_n        {w 8 l 0.15}
     dummy_n         {w 4 l 0.15}

@@ -54,7 +54,7 @@ proc sizing::round5 {x} {
 
 proc sizing::sizes {design} {
     foreach key {ibias_ua in_units ip_units unit_n unit_p branch_share steer_n_ratio steer_p_ratio steer_l
-                 shield_n cascode_n cascode_p offset_shield offset_n offset_p clamp_ratio_p switch_n switch_p
+                 shield_n cascode_n cascode_p offset_shield offset_n offset_p steer_gate_n clamp_ratio_p switch_n switch_p
                  dummy_n clamp_n clamp_p decap decap_buffer gate_up_n gate_down_n inverter delay
                  buffer_tail buffer_pair buffer_load buffer_pass buffer_sink buffer_miller} {
         if {![dict exists $design $key]} { fail "design choice '$key' is missing" }
@@ -71,7 +71,7 @@ proc sizing::sizes {design} {
     set nip [number [dict get $design ip_units] ip_units]
     set kn [number [dict get $design steer_n_ratio] steer_n_ratio]
     set kp [number [dict get $design steer_p_ratio] steer_p_ratio]
-    foreach key {offset_shield offset_n offset_p clamp_ratio_p} {
+    foreach key {offset_shield offset_n offset_p steer_gate_n clamp_ratio_p} {
         set $key [number [dict get $design $key] $key]
     }
 
@@ -135,6 +135,10 @@ proc sizing::sizes {design} {
     dict set s rcs [device res_xhigh_po_0p35 0.35 $offset_n]
     dict set s rcbp [device res_xhigh_po_0p35 0.35 $offset_p]
     dict set s rclp [device res_xhigh_po_0p35 0.35 [expr {$clamp_ratio_p * $offset_p}]]
+
+    # The I_n steering source takes vbp through a resistor, so that its gate charge, which moves
+    # as the source swings in and out of triode, stays off the I_p mirror's gate.
+    dict set s rms [device res_xhigh_po_0p35 0.35 $steer_gate_n]
     return $s
 }
 

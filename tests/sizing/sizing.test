@@ -91,6 +91,7 @@ set fixture_design {
     offset_shield   11
     offset_n        17.5
     offset_p        16.5
+    steer_gate_n    35
     clamp_ratio_p   1.5
     switch_n        {w 2 l 0.15}
     dummy_n         {w 1 l 0.15}

@@ -9,8 +9,8 @@
 
 Vdd vdd 0 1.08
 Iref 0 ibias 5u
-Xbias vdd 0 ibias vbp vcn vcs vcp vclp fdc_bias
-Xn vdd 0 ibias vcn vcs vbp dn vint fdc_isrc_n
+Xbias vdd 0 ibias vbp vcn vcs vcp vclp vbs fdc_bias
+Xn vdd 0 ibias vcn vcs vbs dn vint fdc_isrc_n
 Vint vint 0 0.4275
 Vdn dn 0 PWL(0 0 20n 0 20.1n 1.08 45n 1.08 45.1n 0)
 Iload vcs 0 0
