@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture of the front end was reviewed once before any design work, and the review found twelve faults in it. A second reading of the architecture added four cases. After the first cells were measured, the architecture's switched sources were rewritten with switched cascode gates and read again, which gave findings 13 to 17. The I_n source built from it was then changed once more (a shield cascode under the switching node, a clamp of the cascode's own kind on the buffered gate line), and that change had a reading of its own, findings 18 to 25. This page keeps, for each of them, the case that fails, how severe it is, what was changed, and the test or run that now covers it. Where the covering test belongs to a later step of the work, the step is named.
+The architecture of the front end was reviewed once before any design work, and the review found twelve faults in it. A second reading of the architecture added four cases. After the first cells were measured, the architecture's switched sources were rewritten with switched cascode gates and read again, which gave findings 13 to 17. The I_n source built from it was then changed once more (a shield cascode under the switching node, a clamp of the cascode's own kind on the buffered gate line), and that change had a reading of its own, findings 18 to 25. Moving the I_n switch to the clamp's source had another, findings 26 to 32. This page keeps, for each of them, the case that fails, how severe it is, what was changed, and the test or run that now covers it. Where the covering test belongs to a later step of the work, the step is named.
 
 Status words: *covered* means a check in this repository runs the case on every sign-off run, *open* means the case is measured but not met, and *later* means the part that the case tests is not built yet.
 
@@ -182,7 +182,7 @@ The shield cascode, the clamp on vcs and the vcs buffer change the architecture'
      - Each I_n edge moves the steering source's gate charge through vbp (60 fC, vbp up 1.9 mV to 3.4 mV), which moves I_p by +12 % for 5 ns after I_n turns on and -33 % for 1.5 ns after it turns off.
      - medium
      - Not fixed here. A schematic run with the I_p source's gates behind large resistors settled the dn edges in 3.4 ns to 4.8 ns at the hot corners, against 5.6 ns to 8.6 ns with them connected, so the same path also slows the dn edges.
-     - later: step 2, I_p (next issue), where the steering source's operating point must stay fixed.
+     - covered for the I_n edges: the steering source takes vbp through a resistor (section *Steering gate behind a resistor*). The I_p source's own steering sink is unchanged, for the I_p step.
    * - 23
      - The clamp-removal patch no longer applied, and the quartered-cascode patch only with fuzz.
      - medium
@@ -296,6 +296,63 @@ The arrangements below were tried on the extracted netlist of the previous layou
      - I_n alone 3.2 ns to 5.8 ns at the 1.2 V corners, 4.5 ns to 4.7 ns in the two samples at -40 °C, 1.08 V and 7.3 ns to 7.4 ns in those at 85 °C, overshoot under 0.8 %
 
 On the redrawn layout the same split of the current (a probe run on the extracted netlists of a ``signoff sim`` run with two samples per 1.08 V corner) gave I_n alone 3.5 ns to 5.9 ns at the 1.2 V corners, 4.9 ns to 5.6 ns at ss, -40 °C, 1.08 V and 7.4 ns to 8.2 ns at ss, 85 °C, 1.08 V for the turn-on, and 1.9 ns to 3.1 ns at 1.2 V and up to 4.1 ns at 1.08 V for the turn-off, with overshoot under 1 %. The row figures, which include the unchanged I_p source, are in *fdc_frontend*, section *Measured figures*.
+
+Steering gate behind a resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The steering source MS (85/4 um) swings between saturation and deep triode with each I_n edge, and its channel charge moved vbp, the gate line of the I_p mirror (finding 22). With the switch at CL's source, ps rises to vdd while I_n is on and falls back over about 15 ns after the turn-off, and the I_p source's off-state current followed vbp, by up to 0.3 uA. MS now takes vbp through a 200 kohm resistor in fdc_bias (port vbs), so that its gate charge moves its own gate, by some tens of millivolts, and reaches vbp only averaged over the resistor and MS's 2.9 pF of gate. MS's current is set by M1 while the clamp conducts and is not needed while I_n is on, so its gate may move. On the extracted netlist (``signoff sim``, two samples per 1.08 V corner) the I_n turn-off at the hot corners went from 8.5 ns to 9.0 ns to 2.3 ns to 3.2 ns at 1.2 V and from 11.6 ns to 11.8 ns to 4.1 ns at 1.08 V, and the turn-on at ff, 85 °C from 8.0 ns to 6.5 ns. An ideal 1 Mohm in place of the 200 kohm gave the same figures.
+
+Reading of the switch at the clamp's source
+-------------------------------------------
+
+Moving the switch to the clamp's source, the dummy and the sequencing from c change the architecture's switched source, so the change was read by a reviewer who had only the specification and the changed design. The reviewer ran the schematic netlists of fdc_bias and fdc_isrc_n (two 25 ns dn pulses, gear, 2 ps step) at the seven corners and the bottom, middle and top of the window, ten mismatch samples at the 1.08 V corners, and some cases with junction areas of 0.29 um per um of width. The steering gate resistor was added after this reading. The figures in the second column are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 26
+     - SW's drop sets the gap between the clamp level and the on-level, and it runs from 10 mV at ff, -40 °C to 79 mV at ss, -40 °C, 1.08 V, where SW has 23 mV of drive over threshold. The gap then runs from -22 mV to +71 mV over the corners, and from -8 mV to -33 mV over mismatch at ss, -40 °C, 1.08 V, where 4 of 10 samples overshoot by more than 2 % at the window top (2.8 % to 6.8 %). Widening SW to 32 um made it worse (8.7 %).
+     - high
+     - Take SW's drop out of the clamp level, either with a clamp line whose replica holds a copy of SW, or with a native switch. A native SW (nfet_03v3_nvt 4/0.5 um, dummy of half its width) was tried on the extracted netlist and gave 40 % to 49 % overshoot at the turn-off at every 1.2 V corner, so it was not kept. A clamp line above vcs has no room at 1.08 V, where vcs is already within 75 mV of vdd.
+     - open: the sign-off figures at 1.08 V are in *fdc_frontend*, section *Measured figures*.
+   * - 27
+     - While I_n is on, q floats up by 0.14 V to 0.25 V and CL's gate charge returns to vcs, which lifts gn, sn and mid for the first nanoseconds. With CL's gate on an ideal line the overshoot at ss, -40 °C, 1.08 V, window top, fell from 1.53 % to 0.42 % and the settling from 2.4 ns to 1.1 ns. At the turn-off q's charge empties into sn (SW peaks at 40 uA to 100 uA).
+     - medium
+     - Hold q still, by steering the clamp current into a node at the on-level while I_n is on, or give CL its own line.
+     - open
+   * - 28
+     - The dummy's cancellation depends on the corner. Without DM the overshoot at ss, -40 °C, 1.08 V, window top, rises from 1.53 % to 9.0 %. At that corner DM hardly forms a channel, sd lags c by one inverter, and SW's gate charge goes mostly to sn, so half of SW's width is too little there.
+     - medium
+     - Drive SW and DM from stages of matched delay, and check again on the extracted netlist.
+     - open
+   * - 29
+     - At the turn-off gn starts to fall as c passes about 0.45 V, but SW conducts only once c is above sn by a threshold, about 1.0 V at ss, -40 °C, 1.08 V. sn dips 40 mV to 80 mV and vint sees a spike of 30 uA to 59 uA, though the turn-off still settles within 1.7 ns. The sizing table's turn-off row cannot show this, because its margin is the fall time of gn alone.
+     - medium
+     - Delay the gate of GNC by one stage.
+     - open
+   * - 30
+     - At the turn-on gn reaches 90 % only 20 ps to 80 ps before c's midpoint (ff, -40 °C), and SW opens near the top of c's edge. No collapse of sn was seen, and the sizing row for this delay reads short.
+     - low
+     - Add a stage or strengthen the pull-down of c.
+     - open
+   * - 31
+     - Each turn-on dips vcs by 8 mV to 12 mV at every corner, mostly M2's gate charge, where the sizing table gives only the 1.3 mV average sag. At ss, -40 °C, 1.08 V the buffer's pass device has 72 mV across it against a saturation voltage of 55 mV.
+     - low
+     - None yet. The dip is part of every measured edge.
+     - noted
+   * - 32
+     - The sizing test's simulation ran with trapezoidal integration, which rings at vint after each edge, and with the nominal resistors of the kit's ss section, where the sign-off corner has high ones.
+     - low
+     - The deck now takes the sign-off corner's model files and gear.
+     - covered: ``tests/sizing/switched_sink.sp``
+
+The reviewer found the off-state current of I_n at 2 nA or less, 4 nA to 6 nA through SW while I_n is on, MS's saturated current at 26.7 uA to 27.7 uA against M1's 19.6 uA, I_n at 19.55 uA to 19.87 uA and ibias 0.43 V or more under vdd, all within their rows.
 
 Faults
 ------

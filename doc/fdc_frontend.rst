@@ -34,11 +34,13 @@ Operation
 
 Both sources follow the cascode-with-clamp arrangement that *A ΔΣ PLL for 14b 50kSample/s Frequency-to-Digital Conversion of a 10MHz FM Signal* (ISSCC 1998) gives for its negative current source, and I_n now switches its cascode gate as well.
 
-For I_n, four 20/20 um NMOS units M1 sink 20 uA into the node mid. A shield cascode M3 (40/0.5 um, gate vcn) sits between mid and the switching node sn, so that mid, which carries M1's large drain capacitance, stays where it is when the source switches. The cascode M2 (20/0.5 um) connects sn to vint. Its gate gn is at the line vcs while I_n is on and at vss while it is off, so M2 is off whatever sn and vint do, and I_n leaks about 0.5 pA into vint while off. While ``dn`` is low, a PMOS steering source of 25 uA feeds sn through the steering switch and the clamp CL, an NMOS of M2's kind and 1.15 times its width with its gate on vcs. The clamp therefore holds sn a few millivolts above M2's on-level, and the clamp sits behind the switch, so it feeds sn nothing while I_n is on.
+For I_n, four 20/20 um NMOS units M1 sink 20 uA into the node mid. A shield cascode M3 (40/0.5 um, gate vcn) sits between mid and the switching node sn, so that mid, which carries M1's large drain capacitance, moves little when the source switches. The cascode M2 (20/0.5 um) connects sn to vint. Its gate gn is at the line vcs while I_n is on and at vss while it is off, so M2 is off whatever sn and vint do, and I_n leaks 2 nA or less into vint while off (schematic runs at the seven corners).
 
-The two switches are sequenced inside the cell. dn passes three inverters (a, b, c). gn is a NAND of a and c whose pull-ups run from vcs, and the steering switch's gate is a NOR of a and c. At turn-on gn therefore rises two gate delays before the steering leaves, and at turn-off the steering returns two gate delays before gn falls. While both M2 and CL conduct, sn sits about n U_T ln 2 above M2's on-level, and it falls that far when the steering leaves.
+While ``dn`` is low, a PMOS steering source MS (85/4 um) feeds sn through the clamp CL and the switch SW, so M1 keeps its current and sn stays just above M2's on-level. CL (92/0.5 um) is an NMOS follower with its gate on vcs and its drain on MS. SW (8/0.15 um NMOS) passes CL's current from CL's source q into sn. While I_n is on, SW is off, so nothing that is stored on the steering side reaches sn, and the clamp feeds sn a few nanoamps at most. A dummy of half SW's width, with both ends on sn and its gate driven opposite to SW's, takes back most of the charge that SW's gate edge puts on sn. MS takes its gate voltage from vbp through a 200 kohm resistor in fdc_bias (pin vbs of fdc_bias), because its gate charge moves with every I_n edge and would otherwise kick the gate line of the I_p mirror.
 
-Each cascode gate comes from a replica of the device it biases, standing on a high-resistance poly resistor that carries 2.5 uA (MCB for vcn, MCS for vcs). vcs is not taken from its replica directly. A two-stage buffer (NMOS pair, PMOS mirror, 60/0.5 um PMOS pass device, 6 uA sink, 1 pF MIM Miller capacitor, 5 pF of MOS decoupling) copies the replica level onto vcs, because each turn-on takes M2's gate charge from that line. I_p is unchanged in this release. Its cascode gate is fixed, and a native clamp on its own replica line holds the steering sink's drain.
+The two switches are sequenced inside the cell. dn passes three inverters (a, b, c). gn is a NAND of a and c whose pull-ups run from vcs, SW's gate is c itself, and the dummy's gate is an inverter of c. At turn-on gn therefore rises two gate delays before SW opens, and at turn-off SW closes one gate delay before gn falls.
+
+Each cascode gate comes from a replica of the device it biases, standing on a high-resistance poly resistor that carries 2.5 uA (MCB for vcn, MCS for vcs). The resistors (17 um for vcn, 26 um for vcs) put mid about 0.3 V above vss, clear of M1's triode region at 85 °C. vcs is not taken from its replica directly. A two-stage buffer (NMOS pair, PMOS mirror, 60/0.5 um PMOS pass device, 6 uA sink, 1 pF MIM Miller capacitor, 5 pF of MOS decoupling) copies the replica level onto vcs, because each turn-on takes M2's gate charge from that line. At ss, -40 °C, 1.08 V, vcs comes within about 75 mV of vdd and the replica's feed runs in triode. I_p is unchanged in this release. Its cascode gate is fixed, and a native clamp on its own replica line holds the steering sink's drain.
 
 Measured figures
 ----------------

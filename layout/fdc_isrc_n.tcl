@@ -4,15 +4,12 @@ package require mystic_lattice
 ml::run [info script] fdc_isrc_n {
     # Trunk slots as in fdc_bias, and rise sets the column right of the
     # trunks level with its neighbours below in fdc_frontend.  ps and gx
-    # join between their own columns while their devices share a shelf, and
-    # take the last two slots when they do not.  gn reaches the top shelf,
-    # so it stays off slot 10, where snp of fdc_isrc_p can come down beside
-    # it.  Mirror rows of four fingers at 88 um keep mid short, and at 46 um
-    # MS and SW share the bottom shelf.  M2 and CL take even counts of
-    # fingers up to 6 um, which keeps sn off their end columns.  In 10 um
-    # fingers sn had about 1 fF less wiring, but I_n turned on slightly
-    # slower in the istep bench, and the right column rose past the mirror
-    # rows that fdc_isrc_p rests on.
+    # take slots near the end, and the steering gate comes in on the last
+    # one, vbs of fdc_bias, because vbp passes over this cell on slot 0 to
+    # fdc_isrc_p.  gn reaches the top shelf, so it stays off slot 10, where
+    # snp of fdc_isrc_p can come down beside it.  Mirror rows of four
+    # fingers at 88 um keep mid short.  M2 takes an even count of fingers
+    # up to 6 um, which keeps sn off its end columns.
     set source [ml::switched_source -polarity n \
         -mirror [ml::fingers $sizes m1 10] \
         -shield [ml::fingers $sizes m3 10] \

@@ -1,10 +1,22 @@
 * switched_sink: vcs buffer conductance, sequencing edges and I_n turn-on settling at ss, 85 C, 1.08 V
 * Run from a folder that holds fdc_bias.spice and fdc_isrc_n.spice and a .spiceinit that sets
 * ngbehavior=hsa and ng_nomodcheck.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+* ss with high resistors and capacitors, as the sign-off corner ss_1v08_hot, and gear, as the
+* sign-off runs: trapezoidal integration rings at vint after each edge.
+.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
 .include fdc_bias.spice
 .include fdc_isrc_n.spice
-.option seed=1
+.option seed=1 method=gear reltol=1e-4
 .temp 85
 
 Vdd vdd 0 1.08
