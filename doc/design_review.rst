@@ -268,7 +268,7 @@ Switch at the clamp's source
 
 The clamp's drain charge cannot reach sn if the switch sits between the clamp's source and sn instead of between the steering source and the clamp's drain. CL then takes the steering current at its drain on ps, and an NMOS switch SW passes it from CL's source q into sn. While I_n is on, SW is off, q floats up towards vcs less CL's threshold, and nothing that is stored on ps or q reaches sn. Switching CL's gate was not tried, because CL's gate capacitance (tens of fF) would have coupled its whole gate swing into sn.
 
-The arrangements below were tried on the extracted netlist of the previous layout (commit c0bf822), edited by hand for each trial. Added devices carried estimated junctions and the wiring of the old nodes was kept. The figures are from istep runs at the five 1.2 V corners and two 1.08 V samples. Unless noted, they are the I_n turn-on (dn rising) of the whole block, which includes the I_p source's response.
+The arrangements below were tried on the extracted netlist of the previous layout (commit c0bf822), edited by hand for each trial. Added devices carried estimated junctions and the wiring of the old nodes was kept. The figures are from istep runs at the five 1.2 V corners and two 1.08 V samples. Unless noted, they are the I_n turn-on (dn rising) of the whole block, which includes the I_p source's response. These trial runs left out the HSPICE compatibility mode that the sign-off runs set, which changes how the kit's mismatch parameters are drawn. The 1.2 V figures agree with sign-off runs of the same netlists to within about 0.1 ns, but the two 1.08 V samples are other mismatch draws than the sign-off's, so the 1.08 V figures in this table only compare the trials with each other.
 
 .. list-table::
    :header-rows: 1
@@ -295,12 +295,12 @@ The arrangements below were tried on the extracted netlist of the previous layou
    * - kept: the above with CL 92/0.5 um
      - I_n alone 3.2 ns to 5.8 ns at the 1.2 V corners, 4.5 ns to 4.7 ns in the two samples at -40 °C, 1.08 V and 7.3 ns to 7.4 ns in those at 85 °C, overshoot under 0.8 %
 
-On the redrawn layout the same split of the current (a probe run on the extracted netlists of a ``signoff sim`` run with two samples per 1.08 V corner) gave I_n alone 3.5 ns to 5.9 ns at the 1.2 V corners, 4.9 ns to 5.6 ns at ss, -40 °C, 1.08 V and 7.4 ns to 8.2 ns at ss, 85 °C, 1.08 V for the turn-on, and 1.9 ns to 3.1 ns at 1.2 V and up to 4.1 ns at 1.08 V for the turn-off, with overshoot under 1 %. The row figures, which include the unchanged I_p source, are in *fdc_frontend*, section *Measured figures*.
+On the redrawn layout, with the steering gate resistor below, the sign-off run's own netlists were run again with a 0 V source separating the I_p cascode's drain current, so that I_n's edges could be read apart. The figures are in *fdc_frontend*, section *Measured figures*.
 
 Steering gate behind a resistor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The steering source MS (85/4 um) swings between saturation and deep triode with each I_n edge, and its channel charge moved vbp, the gate line of the I_p mirror (finding 22). With the switch at CL's source, ps rises to vdd while I_n is on and falls back over about 15 ns after the turn-off, and the I_p source's off-state current followed vbp, by up to 0.3 uA. MS now takes vbp through a 200 kohm resistor in fdc_bias (port vbs), so that its gate charge moves its own gate, by some tens of millivolts, and reaches vbp only averaged over the resistor and MS's 2.9 pF of gate. MS's current is set by M1 while the clamp conducts and is not needed while I_n is on, so its gate may move. On the extracted netlist (``signoff sim``, two samples per 1.08 V corner) the I_n turn-off at the hot corners went from 8.5 ns to 9.0 ns to 2.3 ns to 3.2 ns at 1.2 V and from 11.6 ns to 11.8 ns to 4.1 ns at 1.08 V, and the turn-on at ff, 85 °C from 8.0 ns to 6.5 ns. An ideal 1 Mohm in place of the 200 kohm gave the same figures.
+The steering source MS (85/4 um) swings between saturation and deep triode with each I_n edge, and its channel charge moved vbp, the gate line of the I_p mirror (finding 22). With the switch at CL's source, ps rises to vdd while I_n is on and falls back over about 15 ns after the turn-off, and the I_p source's off-state current followed vbp, by up to 0.3 uA. MS now takes vbp through a 200 kohm resistor in fdc_bias (port vbs), so that its gate charge moves its own gate, by some tens of millivolts, and reaches vbp only averaged over the resistor and MS's 2.9 pF of gate. MS's current is set by M1 while the clamp conducts and is not needed while I_n is on, so its gate may move. In the sign-off runs before and after the resistor (commits fbf55ef and e62ca25, 40 samples at each 1.08 V corner), the I_n turn-off at the hot 1.2 V corners went from 8.5 ns to 9.0 ns to 2.3 ns to 3.2 ns and at ss, 85 °C, 1.08 V from 8.7 ns to 12.7 ns to 4.0 ns to 4.2 ns, and the turn-on at ff, 85 °C from 8.0 ns to 6.5 ns and at ss, 85 °C, 1.08 V from 8.3 ns to 10.5 ns to 6.9 ns to 8.5 ns. An ideal 1 Mohm in place of the 200 kohm gave the same figures in a trial run.
 
 Reading of the switch at the clamp's source
 -------------------------------------------
@@ -320,7 +320,7 @@ Moving the switch to the clamp's source, the dummy and the sequencing from c cha
      - SW's drop sets the gap between the clamp level and the on-level, and it runs from 10 mV at ff, -40 °C to 79 mV at ss, -40 °C, 1.08 V, where SW has 23 mV of drive over threshold. The gap then runs from -22 mV to +71 mV over the corners, and from -8 mV to -33 mV over mismatch at ss, -40 °C, 1.08 V, where 4 of 10 samples overshoot by more than 2 % at the window top (2.8 % to 6.8 %). Widening SW to 32 um made it worse (8.7 %).
      - high
      - Take SW's drop out of the clamp level, either with a clamp line whose replica holds a copy of SW, or with a native switch. A native SW (nfet_03v3_nvt 4/0.5 um, dummy of half its width) was tried on the extracted netlist and gave 40 % to 49 % overshoot at the turn-off at every 1.2 V corner, so it was not kept. A clamp line above vcs has no room at 1.08 V, where vcs is already within 75 mV of vdd.
-     - open: the sign-off figures at 1.08 V are in *fdc_frontend*, section *Measured figures*.
+     - open: in the sign-off run on commit e62ca25, 3 of the 40 samples at ss, -40 °C, 1.08 V overshoot at the I_n turn-on (2.9 %, 4.6 % and 6.0 %), and the split of the current shows the overshoot is I_n's own. A clamp twice as wide (184/0.5 um) brought those three samples to 0.5 %, 1.5 % and 3.2 % in a trial run with the sign-off's settings and slowed the turn-on at ff, 85 °C by 0.2 ns, so it was not kept. More decoupling on vcs (5 pF) made the three worse (5.5 % to 8.3 %).
    * - 27
      - While I_n is on, q floats up by 0.14 V to 0.25 V and CL's gate charge returns to vcs, which lifts gn, sn and mid for the first nanoseconds. With CL's gate on an ideal line the overshoot at ss, -40 °C, 1.08 V, window top, fell from 1.53 % to 0.42 % and the settling from 2.4 ns to 1.1 ns. At the turn-off q's charge empties into sn (SW peaks at 40 uA to 100 uA).
      - medium

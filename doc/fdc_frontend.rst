@@ -45,7 +45,7 @@ Each cascode gate comes from a replica of the device it biases, standing on a hi
 Measured figures
 ----------------
 
-The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit a0355d7, on the extracted netlist of the layout (``signoff run signoff/fdc_frontend.toml``). The 1.08 V rows are 40 mismatch samples with fixed seeds at each of the two corners. The istep figures are split by edge from that run's logs. The limits are the specification's.
+The figures come from a sign-off run of commit e62ca25 on the extracted netlist of the layout (``signoff run signoff/fdc_frontend.toml``, in a clean worktree of this repository). The 1.08 V rows are 40 mismatch samples with fixed seeds at each of the two corners. The istep figures are split by edge from that run's logs. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -59,57 +59,57 @@ The figures come from the sign-off run that ``.ci/run`` made on a clean clone of
    * - Row 1: I_n over the window
      - 16 uA to 24 uA
      - five 1.2 V corners
-     - 17.53 uA (ff_hot) to 19.23 uA
+     - 18.87 uA (ff_hot) to 19.63 uA
      - met
    * - Row 2: settling to 1 %, dn rising
      - 6 ns
      - five 1.2 V corners
-     - 7.21 ns (ss_cold) to 11.29 ns (ff_hot)
-     - not met
+     - 3.63 ns (ss_cold) to 6.50 ns (ff_hot)
+     - not met at ff_hot
    * - Row 2: settling, dn falling
      - 6 ns
      - five 1.2 V corners
-     - 1.69 ns (ff_cold) to 5.90 ns (ss_hot)
+     - 1.95 ns (ff_cold) to 3.15 ns
      - met
    * - Row 2: settling, up rising and falling
      - 6 ns
      - five 1.2 V corners
-     - 3.76 ns to 8.93 ns (up rising, ff_hot)
+     - 3.75 ns to 8.85 ns (up rising, ff_hot)
      - not met at ss_hot and ff_hot
    * - Row 2: overshoot
      - 2 %
      - five 1.2 V corners, every edge
-     - 0.60 % (dn falling, ff_cold)
+     - 1.05 % (dn falling, ss_cold)
      - met
    * - Row 6: I_n, 40 samples each
      - 16 uA to 24 uA
      - ss at -40 °C and 85 °C, 1.08 V
-     - 17.87 uA to 19.91 uA
+     - 18.22 uA to 20.25 uA
      - met
    * - Row 6: settling, dn rising
      - 6 ns
      - ss_1v08_cold, ss_1v08_hot
-     - 9.55 ns, 14.18 ns
-     - not met
+     - 4.46 ns to 5.73 ns, 6.89 ns to 8.45 ns
+     - not met at 85 °C
    * - Row 6: settling, dn falling
      - 6 ns
      - ss_1v08_cold, ss_1v08_hot
-     - 3.86 ns, 8.53 ns
-     - not met at 85 °C
+     - 4.00 ns to 4.34 ns, 3.98 ns to 4.20 ns
+     - met
    * - Row 6: settling, up edges
      - 6 ns
      - ss_1v08_cold, ss_1v08_hot
-     - 4.49 ns, 7.50 ns
+     - up to 4.49 ns, up to 7.40 ns
      - not met at 85 °C
    * - Row 6: overshoot, 40 samples each
      - 2 %
      - ss at -40 °C and 85 °C, 1.08 V
-     - 0.04 %
-     - met
+     - 5.96 % (dn rising, ss_1v08_cold sample 28), over 2 % in 3 samples
+     - not met
    * - I_p over the window
      - 8 uA to 12 uA
      - all seven corners, 40 samples at 1.08 V
-     - 9.42 uA to 9.92 uA
+     - 9.40 uA to 9.86 uA
      - met
    * - Off-state current into vint
      - ±0.2 uA
@@ -119,7 +119,7 @@ The figures come from the sign-off run that ``.ci/run`` made on a clean clone of
    * -
      -
      - 40 samples at 1.08 V
-     - -0.57 uA to 1.32 uA (ss_1v08_hot)
+     - -0.57 uA to 1.37 uA (ss_1v08_hot)
      - not met
    * - ibias below vdd
      - at least 0.2 V
@@ -129,12 +129,14 @@ The figures come from the sign-off run that ``.ci/run`` made on a clean clone of
    * - Area
      - 20,000 um² (stretch)
      - bounding box
-     - 29,693 um²
+     - 31,303 um²
      - not met (stretch)
 
-The I_n turn-on misses its limit everywhere on the layout, while the schematic of fdc_bias and fdc_isrc_n alone settles in 3.6 ns to 5.8 ns over the corners (7.0 ns in the worst of 20 samples at ss, 85 °C, 1.08 V). The difference is the drain of the clamp, q, and the steering node ps. Both carry junction and wiring capacitance after extraction (q about 16 fF of wiring plus the drains of SW and CL). While I_n is off, q sits near vdd. When the steering switch opens, CL keeps conducting until q has fallen to sn, so q's charge flows into sn for about 3 ns and I_n stays near 45 % of its value that long. When the switch closes again, ps and q recharge from vdd and the surge lifts sn towards vint while M2 is still on. At the window bottom this gave 5 % overshoot at the I_n turn-off at ss, 85 °C until the on-level of sn was moved 15 mV lower. Switching CL's gate together with the steering switch, so that q keeps its charge, is the next change to try.
+The same netlists were run again with a 0 V source between the I_p cascode's drains and vint, so that I_n's own edges could be read apart (the row figures above are of the whole block). I_n alone turns on in 3.66 ns to 5.30 ns at four of the 1.2 V corners and in 6.61 ns at ff_hot, in 4.48 ns to 5.74 ns in the 40 samples at ss, -40 °C, 1.08 V and in 6.95 ns to 8.51 ns in those at ss, 85 °C, 1.08 V. It turns off in 1.95 ns to 3.16 ns at 1.2 V and in 3.99 ns to 4.34 ns at 1.08 V. Its overshoot stays under 1 % except at the turn-on in 3 of the 40 samples at ss, -40 °C, 1.08 V (2.8 %, 4.5 % and 5.9 %).
 
-The off-state current is all the present I_p source's, whose cascode gate is still fixed. I_n's share is about 0.5 pA in schematic runs. The I_p edges and their corner spread are those of the unchanged I_p source, which also moves with each I_n edge through vbp (*Design review findings*, finding 22).
+The hot turn-on is set by mid, M1's drain. When SW opens, sn falls to its on-level, and the shield passes part of that step to mid, more so at 1.08 V where the shield runs in triode. mid then recovers through M1's large drain capacitance, and the dip of vcs under M2's gate charge, 8 mV to 16 mV, adds to the step. The overshoot at -40 °C, 1.08 V comes from SW's drop. There SW has only about 20 mV of drive over its threshold, so its drop follows its own mismatch, and in a few samples it puts the clamp level under the on-level (*Design review findings*, finding 26).
+
+The off-state current is all the present I_p source's, whose cascode gate is still fixed. The I_p edges and their corner spread are those of the unchanged I_p source.
 
 The compliance bench also prints ``clamp_n_ua`` and ``clamp_p_ua``, which bound the clamp currents into the switching nodes while their sources are on (positive into the node):
 
@@ -146,8 +148,8 @@ The compliance bench also prints ``clamp_n_ua`` and ``clamp_p_ua``, which bound 
      - Measured
      - Note
    * - clamp_n_ua
-     - 0.01 nA to 0.02 uA, except 0.98 uA at ff_hot
-     - the supply current of a copy of fdc_isrc_n with dn high, so it includes the leakage of the sequencing logic. At ff, 85 °C that leakage dominates; the steering switch's own leakage into sn was 18 nA there in a schematic run.
+     - 0.03 nA to 0.03 uA, except 0.96 uA at ff_hot
+     - the supply current of a copy of fdc_isrc_n with dn high, so it includes the leakage of the sequencing logic. At ff, 85 °C that leakage dominates. A schematic reading found 4 nA to 6 nA through the switch into sn while I_n is on.
    * - clamp_p_ua
      - at most 3.1 nA
      - a copy of fdc_isrc_p with its mirror off, its vint pin held at the switching node's on-level

@@ -68,6 +68,10 @@ proc run_suite {name here {setup {}}} {
             incr stale
         }
     }
-    puts "$passed passed, $failed failed ([expr {$failed - $unlisted}] of them listed misses)"
+    set listed [expr {$failed - $unlisted}]
+    if {$listed > 0} {
+        puts "$listed listed misses, not counted as failures"
+    }
+    puts "$passed passed, [expr {$unlisted + $stale}] failed"
     exit [expr {$unlisted > 0 || $stale > 0 || $total == 0}]
 }

@@ -34,12 +34,14 @@ def test_every_failure_listed(tmp_path):
     code, out = run(tmp_path, "misses:tests/toy/bad   known\nmisses:tests/toy/worse   known\n")
     assert code == 0
     assert "listed miss: tests/toy/bad" in out and "listed miss: tests/toy/worse" in out
+    assert "1 passed, 0 failed" in out
 
 
 @pytest.mark.parametrize("listed", ["misses:tests/toy/bad   known\n", "misses:tests/toy/worse   known\n"])
 def test_one_failure_unlisted(tmp_path, listed):
     code, out = run(tmp_path, listed)
     assert code == 1
+    assert "1 passed, 1 failed" in out
 
 
 def test_listed_test_that_passes(tmp_path):
