@@ -374,13 +374,15 @@ proc sizing::drained_follower {gate vgs body slope drain} {
     return [expr {($gate - (1.0 + $slope) * $vgs + $slope * $drain) / (1.0 + $body + $slope)}]
 }
 
-# Drop across a switch in deep triode; a switch whose drive is under threshold takes everything.
-proc sizing::switch_drop {model device id drive source} {
+# Drop across an NMOS switch in deep triode, gate at gate, passing id from a node at level. Its
+# source sits the drop d lower, which lifts its drive over threshold to A + (1 + body) d with
+# A = gate - vt0 - (1 + body) level, so d solves (1 + body) d^2 + A d = id / (mu W/L).
+proc sizing::switch_drop {model device id gate level} {
     dict with model {}
-    set excess [expr {$drive - $vt0 - $body * $source}]
-    if {$excess <= 0} { return Inf }
     set mobility [expr {$ispec / (2.0 * $n * $ut ** 2)}]
-    return [expr {$id / ($mobility * [dict get $device w] / [dict get $device l] * $excess)}]
+    set load [expr {$id / ($mobility * [dict get $device w] / [dict get $device l])}]
+    set reach [expr {$gate - $vt0 - (1.0 + $body) * $level}]
+    return [expr {(-$reach + sqrt($reach ** 2 + 4.0 * (1.0 + $body) * $load)) / (2.0 * (1.0 + $body))}]
 }
 
 proc sizing::unit_sigma {avt_mv_um w l gm_id} {
@@ -558,7 +560,7 @@ proc sizing::bias {sizes design corner kit} {
         dict set op $name [operating [dict get $model $name] $device $id]
     }
     dict set op reference [operating [dict get $model p0] [dict get $sizes p0] $iref]
-    foreach name {ivn ivp dln dlp gpu gpd dm} {
+    foreach name {ivn ivp dln dlp gpu gpd} {
         set device [dict get $sizes $name]
         dict set model $name [model $corner [dict get $device kind] [dict get $device l]]
     }
@@ -592,19 +594,12 @@ proc sizing::bias {sizes design corner kit} {
 
     # CL follows vcs from its diode gate voltage, corrected for its drain, which the steering
     # source holds just under vdd. SW, on with its gate at vdd and its source on sn, drops CL's
-    # current between q and sn, and its drive grows with that drop. With the drop d, the drive
-    # over threshold is A + (1 + body) d, so d solves (1 + body) d^2 + A d = I_n / (mu W/L).
+    # current between q and sn.
     set steer [expr {$vdd - [dict get $op ms vdsat]}]
     set q [drained_follower $vcs [dict get $op cl vgs] [dict get $model cl body] [dict get $slope m2] $steer]
-    set sw_model [dict get $model sw]
-    set sw_body [dict get $sw_model body]
-    set mobility [expr {[dict get $sw_model ispec] / (2.0 * [dict get $sw_model n] * [dict get $sw_model ut] ** 2)}]
-    set squares [expr {[dict get $sizes sw w] / [dict get $sizes sw l]}]
-    set load [expr {$in / ($mobility * $squares)}]
-    set reach [expr {$vdd - [dict get $sw_model vt0] - (1.0 + $sw_body) * $q}]
-    set drop_sw [expr {(-$reach + sqrt($reach ** 2 + 4.0 * (1.0 + $sw_body) * $load)) / (2.0 * (1.0 + $sw_body))}]
+    set drop_sw [switch_drop [dict get $model sw] [dict get $sizes sw] $in $vdd $q]
     set off [expr {$q - $drop_sw}]
-    set excess_sw [expr {$reach + (1.0 + $sw_body) * $drop_sw}]
+    set excess_sw [expr {$vdd - [dict get $model sw vt0] - (1.0 + [dict get $model sw body]) * $off}]
 
     return [dict create vdd $vdd ut [thermal_voltage [get $corner temp corner]] \
         bottom [expr {$vdd * (26 - 7) / 48.0}] top [expr {$vdd * (26 + 3.5) / 48.0}] \
