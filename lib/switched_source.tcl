@@ -28,10 +28,11 @@ proc ml::switched_source {args} {
     # switched, and either polarity takes the same steering branch, mirrored:
     # the clamp, a follower on the switched gate's line, takes the steering
     # current from its drain and passes it from its source q through the
-    # switch into the switching node.  c, the last of the delay chain, drives
-    # the switch, and an inverter of c drives the dummy, a device of half the
-    # switch's width with both ends on the switching node, which takes back
-    # the charge that the switch's gate edge puts there.
+    # switch into the switching node.  c, the last of the delay chain, and
+    # its inverse sd drive the switch and the dummy, one each, so that the
+    # dummy's gate moves against the switch's.  The dummy has both ends on
+    # the switching node and takes back most of the charge that the switch's
+    # gate edge puts there.
     set given [lmap role $logic {if {[dict get $o $role] eq ""} continue; set role}]
     set switched [expr {[llength $given] > 0}]
     if {$switched} {
