@@ -12,7 +12,7 @@ set design {
     shield_n        {w 40 l 0.5}
     cascode_n       {w 20 l 0.5}
     cascode_p       {w 40 l 0.5}
-    offset_shield   17
+    offset_shield   20
     offset_n        26
     offset_p        16.5
     steer_gate_n    35
