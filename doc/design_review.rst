@@ -292,8 +292,10 @@ The arrangements below were tried on the extracted netlist of the previous layou
      - gn reaches vcs sooner, and the overshoot at -40 °C, 1.08 V fell from 4.5 % to 0.2 %
    * - SW's gate on c itself, the dummy's on an inverter of c
      - I_n alone 0.3 ns to 0.5 ns sooner at every corner. A NAND of dn and b was as fast, but its sharp rising edge gave 15 % to 23 % overshoot at the turn-off.
-   * - kept: the above with CL 92/0.5 um
+   * - the above with CL 92/0.5 um
      - I_n alone 3.2 ns to 5.8 ns at the 1.2 V corners, 4.5 ns to 4.7 ns in the two samples at -40 °C, 1.08 V and 7.3 ns to 7.4 ns in those at 85 °C, overshoot under 0.8 %
+   * - kept: the above, the steering gate resistor (below) and RCB 20 um, run with the sign-off's settings on the sign-off netlists of commit e62ca25 with RCB changed
+     - whole block 3.56 ns to 6.05 ns at the 1.2 V corners (6.05 ns at ff, 85 °C, against 6.50 ns with RCB 17 um), and in the three samples at -40 °C, 1.08 V that overshot by 2.9 % to 6.0 %, 0.37 % to 0.39 %. RCB 19 um and 21 um gave 6.08 ns and 6.09 ns at ff, 85 °C and 23 um 6.30 ns. At 85 °C, 1.08 V the turn-on stayed at 8.4 ns.
 
 On the redrawn layout, with the steering gate resistor below, the sign-off run's own netlists were run again with a 0 V source separating the I_p cascode's drain current, so that I_n's edges could be read apart. The figures are in *fdc_frontend*, section *Measured figures*.
 
@@ -320,7 +322,7 @@ Moving the switch to the clamp's source, the dummy and the sequencing from c cha
      - SW's drop sets the gap between the clamp level and the on-level, and it runs from 10 mV at ff, -40 °C to 79 mV at ss, -40 °C, 1.08 V, where SW has 23 mV of drive over threshold. The gap then runs from -22 mV to +71 mV over the corners, and from -8 mV to -33 mV over mismatch at ss, -40 °C, 1.08 V, where 4 of 10 samples overshoot by more than 2 % at the window top (2.8 % to 6.8 %). Widening SW to 32 um made it worse (8.7 %).
      - high
      - Take SW's drop out of the clamp level, either with a clamp line whose replica holds a copy of SW, or with a native switch. A native SW (nfet_03v3_nvt 4/0.5 um, dummy of half its width) was tried on the extracted netlist and gave 40 % to 49 % overshoot at the turn-off at every 1.2 V corner, so it was not kept. A clamp line above vcs has no room at 1.08 V, where vcs is already within 75 mV of vdd.
-     - open: in the sign-off run on commit e62ca25, 3 of the 40 samples at ss, -40 °C, 1.08 V overshoot at the I_n turn-on (2.9 %, 4.6 % and 6.0 %), and the split of the current shows the overshoot is I_n's own. A clamp twice as wide (184/0.5 um) brought those three samples to 0.5 %, 1.5 % and 3.2 % in a trial run with the sign-off's settings and slowed the turn-on at ff, 85 °C by 0.2 ns, so it was not kept. More decoupling on vcs (5 pF) made the three worse (5.5 % to 8.3 %).
+     - partly: in the sign-off run on commit e62ca25, 3 of the 40 samples at ss, -40 °C, 1.08 V overshot at the I_n turn-on (2.9 %, 4.6 % and 6.0 %), I_n's own by the split of the current. A clamp twice as wide (184/0.5 um) brought those three to 0.5 %, 1.5 % and 3.2 % in a trial run and slowed the turn-on at ff, 85 °C by 0.2 ns, and 5 pF more on vcs made them worse (5.5 % to 8.3 %), so neither was kept. With the vcn resistor at 20 um (mid higher) the sign-off run on commit f667f45 puts the worst of the 40 samples at 0.40 %. SW still runs near its threshold there, so the margin rests on mid's level rather than on SW.
    * - 27
      - While I_n is on, q floats up by 0.14 V to 0.25 V and CL's gate charge returns to vcs, which lifts gn, sn and mid for the first nanoseconds. With CL's gate on an ideal line the overshoot at ss, -40 °C, 1.08 V, window top, fell from 1.53 % to 0.42 % and the settling from 2.4 ns to 1.1 ns. At the turn-off q's charge empties into sn (SW peaks at 40 uA to 100 uA).
      - medium

@@ -40,12 +40,12 @@ While ``dn`` is low, a PMOS steering source MS (85/4 um) feeds sn through the cl
 
 The two switches are sequenced inside the cell. dn passes three inverters (a, b, c). gn is a NAND of a and c whose pull-ups run from vcs, SW's gate is c itself, and the dummy's gate is an inverter of c. At turn-on gn therefore rises two gate delays before SW opens, and at turn-off SW closes one gate delay before gn falls.
 
-Each cascode gate comes from a replica of the device it biases, standing on a high-resistance poly resistor that carries 2.5 uA (MCB for vcn, MCS for vcs). The resistors (17 um for vcn, 26 um for vcs) put mid about 0.3 V above vss, clear of M1's triode region at 85 °C. vcs is not taken from its replica directly. A two-stage buffer (NMOS pair, PMOS mirror, 60/0.5 um PMOS pass device, 6 uA sink, 1 pF MIM Miller capacitor, 5 pF of MOS decoupling) copies the replica level onto vcs, because each turn-on takes M2's gate charge from that line. At ss, -40 °C, 1.08 V, vcs comes within about 75 mV of vdd and the replica's feed runs in triode. I_p is unchanged in this release. Its cascode gate is fixed, and a native clamp on its own replica line holds the steering sink's drain.
+Each cascode gate comes from a replica of the device it biases, standing on a high-resistance poly resistor that carries 2.5 uA (MCB for vcn, MCS for vcs). The resistors (20 um for vcn, 26 um for vcs) put mid about 0.3 V above vss or more, clear of M1's triode region at 85 °C. vcs is not taken from its replica directly. A two-stage buffer (NMOS pair, PMOS mirror, 60/0.5 um PMOS pass device, 6 uA sink, 1 pF MIM Miller capacitor, 5 pF of MOS decoupling) copies the replica level onto vcs, because each turn-on takes M2's gate charge from that line. At ss, -40 °C, 1.08 V, vcs comes within about 75 mV of vdd and the replica's feed runs in triode. I_p is unchanged in this release. Its cascode gate is fixed, and a native clamp on its own replica line holds the steering sink's drain.
 
 Measured figures
 ----------------
 
-The figures come from a sign-off run of commit e62ca25 on the extracted netlist of the layout (``signoff run signoff/fdc_frontend.toml``, in a clean worktree of this repository). The 1.08 V rows are 40 mismatch samples with fixed seeds at each of the two corners. The istep figures are split by edge from that run's logs. The limits are the specification's.
+The figures come from a sign-off run of commit f667f45 on the extracted netlist of the layout (``signoff run signoff/fdc_frontend.toml``, in a clean worktree of this repository). The 1.08 V rows are 40 mismatch samples with fixed seeds at each of the two corners. The istep figures are split by edge from that run's logs. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -59,17 +59,17 @@ The figures come from a sign-off run of commit e62ca25 on the extracted netlist 
    * - Row 1: I_n over the window
      - 16 uA to 24 uA
      - five 1.2 V corners
-     - 18.87 uA (ff_hot) to 19.63 uA
+     - 19.02 uA (ff_hot) to 19.69 uA
      - met
    * - Row 2: settling to 1 %, dn rising
      - 6 ns
      - five 1.2 V corners
-     - 3.63 ns (ss_cold) to 6.50 ns (ff_hot)
+     - 3.56 ns (ff_cold) to 6.05 ns (ff_hot)
      - not met at ff_hot
    * - Row 2: settling, dn falling
      - 6 ns
      - five 1.2 V corners
-     - 1.95 ns (ff_cold) to 3.15 ns
+     - 1.95 ns (ff_cold) to 3.16 ns
      - met
    * - Row 2: settling, up rising and falling
      - 6 ns
@@ -79,33 +79,33 @@ The figures come from a sign-off run of commit e62ca25 on the extracted netlist 
    * - Row 2: overshoot
      - 2 %
      - five 1.2 V corners, every edge
-     - 1.05 % (dn falling, ss_cold)
+     - 0.96 % (dn falling, ss_cold)
      - met
    * - Row 6: I_n, 40 samples each
      - 16 uA to 24 uA
      - ss at -40 °C and 85 °C, 1.08 V
-     - 18.22 uA to 20.25 uA
+     - 18.26 uA to 20.29 uA
      - met
    * - Row 6: settling, dn rising
      - 6 ns
      - ss_1v08_cold, ss_1v08_hot
-     - 4.46 ns to 5.73 ns, 6.89 ns to 8.45 ns
+     - 4.81 ns to 5.92 ns, 6.99 ns to 8.44 ns
      - not met at 85 °C
    * - Row 6: settling, dn falling
      - 6 ns
      - ss_1v08_cold, ss_1v08_hot
-     - 4.00 ns to 4.34 ns, 3.98 ns to 4.20 ns
+     - 4.01 ns to 4.34 ns, 3.98 ns to 4.20 ns
      - met
    * - Row 6: settling, up edges
      - 6 ns
      - ss_1v08_cold, ss_1v08_hot
-     - up to 4.49 ns, up to 7.40 ns
+     - up to 4.49 ns, up to 7.41 ns
      - not met at 85 °C
    * - Row 6: overshoot, 40 samples each
      - 2 %
      - ss at -40 °C and 85 °C, 1.08 V
-     - 5.96 % (dn rising, ss_1v08_cold sample 28), over 2 % in 3 samples
-     - not met
+     - 0.40 % (dn rising, ss_1v08_cold sample 19)
+     - met
    * - I_p over the window
      - 8 uA to 12 uA
      - all seven corners, 40 samples at 1.08 V
@@ -132,9 +132,9 @@ The figures come from a sign-off run of commit e62ca25 on the extracted netlist 
      - 31,303 um²
      - not met (stretch)
 
-The same netlists were run again with a 0 V source between the I_p cascode's drains and vint, so that I_n's own edges could be read apart (the row figures above are of the whole block). I_n alone turns on in 3.66 ns to 5.30 ns at four of the 1.2 V corners and in 6.61 ns at ff_hot, in 4.48 ns to 5.74 ns in the 40 samples at ss, -40 °C, 1.08 V and in 6.95 ns to 8.51 ns in those at ss, 85 °C, 1.08 V. It turns off in 1.95 ns to 3.16 ns at 1.2 V and in 3.99 ns to 4.34 ns at 1.08 V. Its overshoot stays under 1 % except at the turn-on in 3 of the 40 samples at ss, -40 °C, 1.08 V (2.8 %, 4.5 % and 5.9 %).
+Some of the same netlists were run again with a 0 V source between the I_p cascode's drains and vint, so that I_n's own edges could be read apart (the row figures above are of the whole block): the five 1.2 V corners and four of the 1.08 V samples, the slowest two at each temperature. I_n alone turns on in 3.58 ns to 5.67 ns at four of the 1.2 V corners and in 6.12 ns at ff_hot, and in 5.92 ns and 8.50 ns in the slowest samples at -40 °C and 85 °C, 1.08 V. It turns off in 1.96 ns to 3.17 ns at 1.2 V and in 4.14 ns or less at 1.08 V, and its overshoot stays under 1 %. A full split of the earlier run of commit e62ca25 (vcn resistor 17 um) put every I_n turn-off at 1.08 V within 4.34 ns.
 
-The hot turn-on is set by mid, M1's drain. When SW opens, sn falls to its on-level, and the shield passes part of that step to mid, more so at 1.08 V where the shield runs in triode. mid then recovers through M1's large drain capacitance, and the dip of vcs under M2's gate charge, 8 mV to 16 mV, adds to the step. The overshoot at -40 °C, 1.08 V comes from SW's drop. There SW has only about 20 mV of drive over its threshold, so its drop follows its own mismatch, and in a few samples it puts the clamp level under the on-level (*Design review findings*, finding 26).
+The hot turn-on is set by mid, M1's drain. When SW opens, sn falls to its on-level, and the shield passes part of that step to mid, more so at 1.08 V where the shield runs in triode. mid then recovers through M1's large drain capacitance, and the dip of vcs under M2's gate charge, 8 mV to 16 mV, adds to the step. At -40 °C, 1.08 V, SW has only about 20 mV of drive over its threshold, so its drop follows its own mismatch (*Design review findings*, finding 26). With the vcn resistor at 17 um that gave 2.9 % to 6.0 % overshoot in 3 of the 40 samples. At 20 um the worst of the 40 is 0.40 %.
 
 The off-state current is all the present I_p source's, whose cascode gate is still fixed. The I_p edges and their corner spread are those of the unchanged I_p source.
 
@@ -148,7 +148,7 @@ The compliance bench also prints ``clamp_n_ua`` and ``clamp_p_ua``, which bound 
      - Measured
      - Note
    * - clamp_n_ua
-     - 0.03 nA to 0.03 uA, except 0.96 uA at ff_hot
+     - 0.02 nA to 0.03 uA, except 0.96 uA at ff_hot
      - the supply current of a copy of fdc_isrc_n with dn high, so it includes the leakage of the sequencing logic. At ff, 85 °C that leakage dominates. A schematic reading found 4 nA to 6 nA through the switch into sn while I_n is on.
    * - clamp_p_ua
      - at most 3.1 nA
