@@ -132,7 +132,7 @@ The figures come from a sign-off run of commit f667f45 on the extracted netlist 
      - 31,303 um²
      - not met (stretch)
 
-Some of the same netlists were run again with a 0 V source between the I_p cascode's drains and vint, so that I_n's own edges could be read apart (the row figures above are of the whole block): the five 1.2 V corners and four of the 1.08 V samples, the slowest two at each temperature. I_n alone turns on in 3.58 ns to 5.67 ns at four of the 1.2 V corners and in 6.12 ns at ff_hot, and in 5.92 ns and 8.50 ns in the slowest samples at -40 °C and 85 °C, 1.08 V. It turns off in 1.96 ns to 3.17 ns at 1.2 V and in 4.14 ns or less at 1.08 V, and its overshoot stays under 1 %. A full split of the earlier run of commit e62ca25 (vcn resistor 17 um) put every I_n turn-off at 1.08 V within 4.34 ns.
+Some of the same netlists were run again with a 0 V source between the I_p cascode's drains and vint, so that I_n's own edges could be read apart (the row figures above are of the whole block): the five 1.2 V corners and four of the 1.08 V samples, among them the slowest at each temperature. I_n alone turns on in 3.58 ns to 5.67 ns at four of the 1.2 V corners and in 6.12 ns at ff_hot, and in 5.92 ns and 8.50 ns in the slowest samples at -40 °C and 85 °C, 1.08 V. It turns off in 1.96 ns to 3.17 ns at 1.2 V and in 4.14 ns or less at 1.08 V, and its overshoot stays under 1 %. A full split of the earlier run of commit e62ca25 (vcn resistor 17 um) put every I_n turn-off at 1.08 V within 4.34 ns.
 
 The hot turn-on is set by mid, M1's drain. When SW opens, sn falls to its on-level, and the shield passes part of that step to mid, more so at 1.08 V where the shield runs in triode. mid then recovers through M1's large drain capacitance, and the dip of vcs under M2's gate charge, 8 mV to 16 mV, adds to the step. At -40 °C, 1.08 V, SW has only about 20 mV of drive over its threshold, so its drop follows its own mismatch (*Design review findings*, finding 26). With the vcn resistor at 17 um that gave 2.9 % to 6.0 % overshoot in 3 of the 40 samples. At 20 um the worst of the 40 is 0.40 %.
 
