@@ -588,7 +588,7 @@ proc sizing::bias {sizes design corner kit} {
     set on_p [expr {$vdd - [follower [expr {$vdd - $vcp}] [dict get $op m2p vgs] [dict get $model m2p body]]}]
     set clamp_p [follower $vclp [dict get $op clp vgs] [dict get $model clp body]]
 
-    foreach name {m2 m3 bin bld} {
+    foreach name {m2 m3 cl bin bld} {
         dict set slope $name [drain_slope $corner [dict get $sizes $name kind] [dict get $sizes $name l]]
     }
 
@@ -596,7 +596,7 @@ proc sizing::bias {sizes design corner kit} {
     # source holds just under vdd. SW, on with its gate at vdd and its source on sn, drops CL's
     # current between q and sn.
     set steer [expr {$vdd - [dict get $op ms vdsat]}]
-    set q [drained_follower $vcs [dict get $op cl vgs] [dict get $model cl body] [dict get $slope m2] $steer]
+    set q [drained_follower $vcs [dict get $op cl vgs] [dict get $model cl body] [dict get $slope cl] $steer]
     set drop_sw [switch_drop [dict get $model sw] [dict get $sizes sw] $in $vdd $q]
     set off [expr {$q - $drop_sw}]
     set excess_sw [expr {$vdd - [dict get $model sw vt0] - (1.0 + [dict get $model sw body]) * $off}]

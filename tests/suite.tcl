@@ -6,9 +6,12 @@ proc listed_misses {name here} {
     set path [file join [file dirname [file dirname $here]] signoff pending]
     set misses {}
     set f [open $path]
+    set prefix "misses:$name/"
     foreach line [split [read $f] \n] {
-        if {[regexp "^misses:[string map {/ \\/} $name]/(\\S+)\\s+\\S" $line -> test]} {
-            lappend misses $test
+        lassign [split [string trim $line]] key
+        set reason [string trim [string range [string trim $line] [string length $key] end]]
+        if {[string equal -length [string length $prefix] $prefix $key] && $reason ne ""} {
+            lappend misses [string range $key [string length $prefix] end]
         }
     }
     close $f
