@@ -12,20 +12,20 @@ set design {
     shield_n        {w 40 l 0.5}
     cascode_n       {w 20 l 0.5}
     cascode_p       {w 40 l 0.5}
-    offset_shield   20
-    offset_n        26
+    offset_shield   32
+    offset_n        66
     offset_p        16.5
     steer_gate_n    35
     clamp_ratio_p   1.5
     switch_n        {w 8 l 0.15}
     dummy_n         {w 4 l 0.15}
     switch_p        {w 10 l 0.35}
-    clamp_n         {w 92 l 0.5}
+    clamp_n         {w 184 l 0.5}
     clamp_p         {w 1 l 0.8}
     decap           {w 10 l 20}
     decap_buffer    {w 30 l 20}
     gate_up_n       {w 8 l 0.35}
-    gate_down_n     {w 2 l 0.15}
+    gate_down_n     {w 1.4 l 0.15}
     inverter        {n {w 1 l 0.15} p {w 2 l 0.35}}
     delay           {n {w 0.84 l 0.3} p {w 2 l 0.35}}
     buffer_tail     {w 4 l 20}
