@@ -304,6 +304,40 @@ Steering gate behind a resistor
 
 The steering source MS (85/4 um) swings between saturation and deep triode with each I_n edge, and its channel charge moved vbp, the gate line of the I_p mirror (finding 22). With the switch at CL's source, ps rises to vdd while I_n is on and falls back over about 15 ns after the turn-off, and the I_p source's off-state current followed vbp, by up to 0.3 uA. MS now takes vbp through a 200 kohm resistor in fdc_bias (port vbs), so that its gate charge moves its own gate, by some tens of millivolts, and reaches vbp only averaged over the resistor and MS's 2.9 pF of gate. MS's current is set by M1 while the clamp conducts and is not needed while I_n is on, so its gate may move. In the sign-off runs before and after the resistor (commits fbf55ef and e62ca25, 40 samples at each 1.08 V corner), the I_n turn-off at the hot 1.2 V corners went from 8.5 ns to 9.0 ns to 2.3 ns to 3.2 ns and at ss, 85 °C, 1.08 V from 8.7 ns to 12.7 ns to 4.0 ns to 4.2 ns, and the turn-on at ff, 85 °C from 8.0 ns to 6.5 ns and at ss, 85 °C, 1.08 V from 8.3 ns to 10.5 ns to 6.9 ns to 8.5 ns. An ideal 1 Mohm in place of the 200 kohm gave the same figures in a trial run.
 
+Turn-on at 85 °C, 1.08 V
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss, 85 °C, 1.08 V and the window bottom (vint 0.428 V) the three NMOS devices of I_n do not all fit. In the on-state operating points of the sign-off netlists of commit 592641a (``.op`` with dn held high), the drain voltage less the model's saturation voltage is +121 mV for M1, -62 mV for the shield M3 and -31 mV for M2 at that corner, and M3 is also in triode at ss, -40 °C, 1.08 V (-36 mV), ss, 85 °C (-44 mV) and ss, -40 °C (-17 mV). With M3 in triode, mid follows sn and the two nodes settle as one, through M2. The tail of the turn-on is then set by M1's drain capacitance, which the kit's model makes a steep function of M1's drain voltage. For one 80/20 um device at 20 uA, ss, 85 °C, its drain capacitance is 2.23 pF at 0.2 V, 0.62 pF at 0.3 V, 0.31 pF at 0.35 V, 0.17 pF at 0.4 V and 0.06 pF at 0.5 V (``.op`` of the device alone). mid sits at 0.326 V there, so its capacitance is about 0.48 pF with the shield's, against the 0.15 pF of the sizing code's shield capacitance at its hand level of 0.368 V. This is why the sizing row for settling at 85 °C reads 4.15 ns while the sign-off runs give 7.0 ns to 8.4 ns. The charge that sn and mid must give up at the turn-on comes from the gap (22 mV at that corner, moving mid 12 mV) and from the gate edge of M2, which lifts sn by about 30 mV through M2's channel before SW opens.
+
+The attempts below were made in this order, on the sign-off netlists of commit 592641a edited for each trial, with the sign-off's simulator settings and a 0 V source separating the I_p cascode's drain current, so that the figures are I_n's own. The 85 °C, 1.08 V figure is the first mismatch sample of the sign-off draw, whose I_n turn-on was 7.71 ns before any change (the whole block's 40 samples ran 6.99 ns to 8.44 ns in the sign-off run of commit f667f45).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Attempt
+     - Result
+   * - a dummy on sn whose gate is the inverse of gn (an inverter from vcs), to take back M2's channel charge, 6/0.5 um to 20/0.5 um
+     - 85 °C, 1.08 V: 7.23 ns, 6.51 ns (14 um) and 5.51 ns (20 um). The overshoot at the turn-on rose with it, to 10 % at -40 °C, 1.08 V with 14 um, and to 12 % and 26 % at the two corners run with 20 um (85 °C, 1.08 V and ff, 85 °C), because the kick it cancels is nearly the same at every corner while the gap it adds to is not. Not kept.
+   * - SW three to six times wider with CL narrower, to shrink the spread of SW's drop
+     - the gap's spread over the corners and the window fell from -18 mV to +72 mV to -12 mV to +22 mV (SW four times wider, CL a quarter), but the turn-on then overshot by 3 % to 38 % at every corner and took 8.7 ns at 85 °C, 1.08 V: SW's own gate charge, four times larger, and the dummy's, driven one inverter later. Not kept.
+   * - M2 wider, with CL wider to keep the gap (M2 30/0.5 um and CL 120/0.5 um, or 40/0.5 um and 184/0.5 um)
+     - trial: 6.57 ns and 6.29 ns, 5.45 ns at ff, 85 °C, overshoot under 0.7 %. Drawn (M2 in 8 fingers, CL in 20) and run with ``signoff sim`` on the extracted layout, 8 samples at each 1.08 V corner: 6.73 ns to 7.25 ns at 85 °C, 1.08 V and 6.41 ns at ff, 85 °C, worse than on the old layout, because the longer sn wiring added more than the wider devices gained. Not kept.
+   * - a shield with drain voltage to spare: vcn and vcs lower (RCB 12 um to 15 um, RCS 18 um to 21 um)
+     - M3 left triode at most corners, but mid came down to where M1's drain capacitance rises, and with RCB 12 um M1 entered triode at ff, 85 °C: 10 ns to 13 ns at ff, 85 °C and 8.8 ns to 10.7 ns at 85 °C, 1.08 V. Not kept.
+   * - an ideal vcs (1 nF added), to weigh the dip of vcs
+     - 7.56 ns instead of 7.71 ns, and 6.03 ns with M2 and CL wider as above. The dip is not what limits.
+   * - CL's gate switched instead of its source: CL's gate on c, c's inverter powered from vcs, CL's source on sn, SW and DM removed, CL 18/0.5 um or 25/0.5 um (M2's current density)
+     - the gap is M2's gate voltage less CL's, with no switch drop in it, and with 25 um runs 6 mV to 32 mV over the seven corners and the window, against -18 mV to +72 mV now. The turn-on settled in 2.3 ns to 5.7 ns with 18 um (5.69 ns at 85 °C, 1.08 V) and in up to 6.25 ns with 25 um, but CL's gate edge coupled into sn and gave 7 % to 33 % overshoot at the 1.2 V corners. A dummy of 8/0.5 um on sn driven from b brought the overshoot to 1.3 % or less and the settling back to 8.2 ns. This changes the architecture's clamp and would need its own review.
+   * - vcn and vcs higher (RCB 32 um, RCS 60 um, from 20 um and 26 um), so that mid sits where M1's drain capacitance is small
+     - mid 0.34 V to 0.43 V at the window bottom in the trial's operating points; M3 and M2 run as switches there. Drawn (fdc_bias's resistor shelf 66 um wide, area 33,169 um2) and run with ``signoff sim`` on the extracted layout, 8 samples at each 1.08 V corner: I_n turn-on 5.66 ns to 6.02 ns at 85 °C, 1.08 V, 3.04 ns to 4.59 ns at the 1.2 V corners (3.94 ns at ff, 85 °C), but 4.2 % and 4.6 % overshoot in 2 of the 8 samples at -40 °C, 1.08 V, where SW's drop put the clamp 33 mV under the on-level in the trial's operating point, and 1.69 % at the turn-off at ff, -40 °C. With CL 1.5 times wider (trials on those netlists, at the 1.2 V corners, the two samples that overshot and two at 85 °C) the -40 °C overshoot was 1.36 % to 1.54 % and the 85 °C turn-on 5.91 ns to 6.02 ns, with RCS 52 um as well 0.73 % to 0.91 % and 6.08 ns to 6.19 ns, and in both the turn-off at ff, -40 °C reached 1.94 % to 1.95 %. In these runs the turn-off overshoot came from sn: gn fell while SW was still closing, sn dipped, and as the clamp lifted it back, M2's overlap passed the rebound into vint.
+   * - the above with CL 184/0.5 um, gn's pull-downs 1.4/0.15 um (from 2/0.15 um) and RCS 66 um
+     - the weaker pull-downs let gn fall only after SW has closed (finding 29), which took the turn-off overshoot at ff, -40 °C from 1.69 % (CL 92/0.5 um) and 1.95 % (CL 138/0.5 um) to 0.57 % (pull-downs of 1/0.15 um gave 0.06 % but a turn-off of 5.55 ns at 85 °C, 1.08 V), and CL twice as wide lifts the clamp level at -40 °C, 1.08 V. RCS 72 um was 0.07 ns faster at 85 °C, 1.08 V, but the sizing row for vcs's output conductance at ss, -40 °C, 1.08 V then reads 0.497 mS against the 0.5 mS of finding 15, and 0.520 mS with 66 um. A wider M2 (25/0.5 um) gained 0.4 ns more at 85 °C but overshot by 3.7 % to 9.9 % at -40 °C, 1.08 V, and 1.5 times more CL on top of that slowed the 1.08 V turn-on to 7.8 ns or more. Kept; its sign-off figures are below.
+
+In the sign-off run of commit 01d5516 (extracted, 40 samples at each 1.08 V corner), read apart with a 0 V source on the I_p cascode's drains in all 85 istep netlists, I_n turns on in 3.02 ns to 4.59 ns at the 1.2 V corners (3.91 ns at ff, 85 °C, against 6.12 ns before), in 4.58 ns to 5.25 ns at -40 °C, 1.08 V and in 5.57 ns to 6.11 ns at 85 °C, 1.08 V (6.99 ns to 8.50 ns before), where samples 17, 33 and 12 take 6.03 ns, 6.10 ns and 6.11 ns. It turns off in 5.08 ns or less, and no I_n edge overshoots by more than 0.84 %. Row 6 therefore still misses for I_n in 3 of the 40 samples at 85 °C, by up to 0.11 ns, besides the I_p edges.
+
+The kept arrangement moves no device and no connection of the reviewed one: the bias lines sit higher, CL is wider and gn's pull-downs are narrower. At ss, 85 °C, 1.08 V mid now sits about 0.36 V above vss at the window bottom (0.363 V in the on-state operating point of the slowest sample of the sign-off run of commit 01d5516), where M1's drain capacitance is about half of what it was, and M3 and M2 run as switches there; the shield works as a cascode only higher in the window and at 1.2 V. The costs are in the sizing table: vcs comes within about 20 mV of vdd at ss, -40 °C, 1.08 V by the hand equations, where the buffer's pass device has 19 mV against 88 mV of saturation voltage and the hand output conductance is 0.520 mS; the sag row reads 3.8 mV against the 2 mV that the sizing code asks, because CL's gate charge now loads vcs twice as much; and the resistor shelf of fdc_bias is 72 um wide for RCS, which brings the area to 34,093 um2. SW's drop is still in the clamp level, so the gap still spreads with SW's drive (findings 26 and 28). A clamp level without a switch drop, which the gate-switched clamp above gives, changes the architecture's clamp, so it goes with the arrangement that the I_p source needs in the next step, with a fresh reviewer's reading first.
+
 Reading of the switch at the clamp's source
 -------------------------------------------
 
@@ -337,7 +371,7 @@ Moving the switch to the clamp's source, the dummy and the sequencing from c cha
      - At the turn-off gn starts to fall as c passes about 0.45 V, but SW conducts only once c is above sn by a threshold, about 1.0 V at ss, -40 °C, 1.08 V. sn dips 40 mV to 80 mV and vint sees a spike of 30 uA to 59 uA, though the turn-off still settles within 1.7 ns. The sizing table's turn-off row cannot show this, because its margin is the fall time of gn alone.
      - medium
      - Delay the gate of GNC by one stage.
-     - open
+     - partly: gn's pull-downs are now 1.4/0.15 um, so gn falls after SW has closed; the turn-off overshoot at ff, -40 °C fell from 1.95 % to 0.57 % in trial runs (section Turn-on at 85 °C, 1.08 V). GNC's gate is still c.
    * - 30
      - At the turn-on gn reaches 90 % only 20 ps to 80 ps before c's midpoint (ff, -40 °C), and SW opens near the top of c's edge. No collapse of sn was seen, and the sizing row for this delay reads short.
      - low
@@ -371,4 +405,4 @@ Faults
      - caught: the overshoot row fails on the patched copy and passes on the design (sign-off run in CI on commit a0355d7).
    * - cascode_quartered
      - The patch draws M2 of I_n at a quarter of its width and leaves the replicas and the clamp at full width. M2 then needs n U_T ln 4, about 45 mV, more gate voltage, so while I_n is on sn sits that much under the clamp level, and its swing when the steering leaves grows from n U_T ln 2 to n U_T ln 5. I_n itself is set by M1 and the shield and hardly moves. A single-corner istep run at tt settled the I_n turn-on in 13.7 ns to 14.2 ns on the patched copy against 9.6 ns to 10.1 ns on the same layout. The fault is aimed at row 2 settling.
-     - not caught: row 2 settling already misses its limit at every corner on the design as built, so the fault cannot turn it from pass to fail. Listed in the open items.
+     - not caught: row 2 settling still misses its limit on the design as built, since commit 01d5516 only through the unchanged I_p edges, so the fault cannot turn it from pass to fail. Listed in the open items.
