@@ -307,7 +307,7 @@ The steering source MS (85/4 um) swings between saturation and deep triode with 
 Turn-on at 85 °C, 1.08 V
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss, 85 °C, 1.08 V and the window bottom (vint 0.428 V) the three NMOS devices of I_n do not all fit. In the on-state operating points of the sign-off netlists of commit 592641a (``.op`` with dn held high), the drain voltage less the model's saturation voltage is +121 mV for M1, -62 mV for the shield M3 and -31 mV for M2 at that corner, and M3 is also in triode at ss, -40 °C, 1.08 V (-36 mV), ss, 85 °C (-44 mV) and ss, -40 °C (-17 mV). With M3 in triode, mid follows sn and the two nodes settle as one, through M2. The tail of the turn-on is then set by M1's drain capacitance, which the kit's model makes a steep function of M1's drain voltage. For one 80/20 um device at 20 uA, ss, 85 °C, its drain capacitance is 2.23 pF at 0.2 V, 0.62 pF at 0.3 V, 0.31 pF at 0.35 V, 0.17 pF at 0.4 V and 0.06 pF at 0.5 V (``.op`` of the device alone). mid sits at 0.326 V there, so its capacitance is about 0.48 pF with the shield's, against the 0.15 pF of the sizing code's shield capacitance at its hand level of 0.368 V. This is why the sizing row for settling at 85 °C reads 4.15 ns while the sign-off runs give 7.0 ns to 8.4 ns. The charge that sn and mid must give up at the turn-on comes from the gap (22 mV at that corner, moving mid 12 mV) and from the gate edge of M2, which lifts sn by about 30 mV through M2's channel before SW opens.
+At ss, 85 °C, 1.08 V and the window bottom (vint 0.428 V) the three NMOS devices of I_n do not all fit. In the on-state operating points of the sign-off netlists of commit 592641a (``.op`` with dn held high), the drain voltage less the model's saturation voltage is +121 mV for M1, -62 mV for the shield M3 and -31 mV for M2 at that corner, and M3 is also in triode at ss, -40 °C, 1.08 V (-36 mV), ss, 85 °C (-44 mV) and ss, -40 °C (-17 mV). With M3 in triode, mid follows sn and the two nodes settle as one, through M2. The tail of the turn-on is then set by M1's drain capacitance, which the kit's model makes a steep function of M1's drain voltage. For one 80/20 um device at 20 uA, ss, 85 °C, its drain capacitance is 2.23 pF at 0.2 V, 0.62 pF at 0.3 V, 0.31 pF at 0.35 V, 0.17 pF at 0.4 V and 0.06 pF at 0.5 V (``.op`` of the device alone). mid sits at 0.326 V there, so its capacitance is about 0.48 pF with the shield's, against the 0.15 pF of the sizing code's shield capacitance at its hand level of 0.368 V. This is why the sizing row for settling at 85 °C read 4.15 ns on commit 592641a while the sign-off runs gave 7.0 ns to 8.4 ns. The sizing code's drain capacitance has not been corrected for this yet, so that row still reads optimistic (4.66 ns on commit 01d5516). The charge that sn and mid must give up at the turn-on comes from the gap (22 mV at that corner, moving mid 12 mV) and from the gate edge of M2, which lifts sn by about 30 mV through M2's channel before SW opens.
 
 The attempts below were made in this order, on the sign-off netlists of commit 592641a edited for each trial, with the sign-off's simulator settings and a 0 V source separating the I_p cascode's drain current, so that the figures are I_n's own. The 85 °C, 1.08 V figure is the first mismatch sample of the sign-off draw, whose I_n turn-on was 7.71 ns before any change (the whole block's 40 samples ran 6.99 ns to 8.44 ns in the sign-off run of commit f667f45).
 
