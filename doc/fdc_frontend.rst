@@ -40,12 +40,12 @@ While ``dn`` is low, a PMOS steering source MS (85/4 um) feeds sn through the cl
 
 The two switches are sequenced inside the cell. dn passes three inverters (a, b, c). gn is a NAND of a and c whose pull-ups run from vcs, SW's gate is c itself, and the dummy's gate is an inverter of c. At turn-on gn therefore rises two gate delays before SW opens, and at turn-off SW closes one gate delay before gn falls. gn's pull-downs (1.4/0.15 um) are kept weak, so that gn lets go of M2 only after SW has closed.
 
-Each cascode gate comes from a replica of the device it biases, standing on a high-resistance poly resistor that carries 2.5 uA (MCB for vcn, MCS for vcs). The resistors (32 um for vcn, 66 um for vcs) put mid about 0.35 V above vss or more, where M1's drain capacitance is small; at the bottom of the window at 1.08 V this leaves M3 and M2 running as switches, and the shield cascodes only higher in the window. vcs is not taken from its replica directly. A two-stage buffer (NMOS pair, PMOS mirror, 60/0.5 um PMOS pass device, 6 uA sink, 1 pF MIM Miller capacitor, 5 pF of MOS decoupling) copies the replica level onto vcs, because each turn-on takes M2's gate charge from that line. At ss, -40 °C, 1.08 V, vcs comes within about 20 mV of vdd by the hand equations, and both the replica's feed and the buffer's pass device run in triode there. I_p is unchanged in this release. Its cascode gate is fixed, and a native clamp on its own replica line holds the steering sink's drain.
+Each cascode gate comes from a replica of the device it biases, standing on a high-resistance poly resistor that carries 2.5 uA (MCB for vcn, MCS for vcs). The resistors (32 um for vcn, 66 um for vcs) put mid about 0.34 V above vss or more, where M1's drain capacitance is small; at the bottom of the window at 1.08 V this leaves M3 and M2 running as switches, and the shield cascodes only higher in the window. vcs is not taken from its replica directly. A two-stage buffer (NMOS pair, PMOS mirror, 60/0.5 um PMOS pass device, 6 uA sink, 1 pF MIM Miller capacitor, 5 pF of MOS decoupling) copies the replica level onto vcs, because each turn-on takes M2's gate charge from that line. At ss, -40 °C, 1.08 V, vcs comes within about 20 mV of vdd by the hand equations, and both the replica's feed and the buffer's pass device run in triode there. I_p is unchanged in this release. Its cascode gate is fixed, and a native clamp on its own replica line holds the steering sink's drain.
 
 Measured figures
 ----------------
 
-The figures come from a sign-off run of commit 01d5516 on the extracted netlist of the layout (``signoff run signoff/fdc_frontend.toml``, in a clean worktree of this repository). The 1.08 V rows are 40 mismatch samples with fixed seeds at each of the two corners. The istep figures are split by edge from that run's logs. The limits are the specification's.
+The figures come from a sign-off run of commit 01d5516 on the extracted netlist of the layout (``signoff run signoff/fdc_frontend.toml``, in a working copy whose design and layout files were those of that commit). The 1.08 V rows are 40 mismatch samples with fixed seeds at each of the two corners. The istep figures are split by edge from that run's logs. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
