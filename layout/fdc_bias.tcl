@@ -77,9 +77,10 @@ ml::run [info script] fdc_bias {
     set lower [ml::group n -0.4 0 125 [dict get $groups b] sky130A right]
     set top [expr {[lindex [dict get $lower bbox] 3] + 1.0}]
     set left [ml::group p -0.4 $top 130 [dict get $groups p] sky130A right]
-    # The right column's shelves take RCS, the longest resistor, whose
-    # extent is its length and 4.36 um of end contacts, in one piece.
-    set shelf [expr {max(45.0, [dict get $sizes rcs l] + 6.0)}]
+    # The right column's shelves take RCS, the longest resistor, in one
+    # piece, rounded up to whole micrometres with one to spare.
+    set rcs [ml::piece_shape [dict create kind resistor size [dict get $sizes rcs] nets {rcs vss}]]
+    set shelf [expr {max(45.0, ceil([dict get $rcs width]) + 1.0)}]
     set right [ml::group n [expr {[llength $slots] * 0.8 + 0.4}] 0 $shelf [dict get $groups n] sky130A left]
     set column [ml::union [dict get $left bbox] [dict get $lower bbox]]
 
