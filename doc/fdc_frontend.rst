@@ -21,10 +21,10 @@ Pins
      - 5 uA reference current into the pin. The pin sits at least 0.2 V below vdd at every corner (0.43 V below at ss, -40 °C, 1.08 V), so a bias generator with 0.2 V of compliance can drive it.
    * - up
      - input
-     - I_p flows into vint while high
+     - I_p flows into vint while high. The settling figures hold for edges of 100 ps at the pin, as the benches drive them.
    * - dn
      - input
-     - I_n flows out of vint while high
+     - I_n flows out of vint while high. The settling figures hold for edges of 100 ps at the pin, as the benches drive them.
    * - vint
      - analog
      - integrating node, brought out so that benches can force and sweep it
